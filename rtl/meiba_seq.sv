@@ -1,0 +1,104 @@
+`timescale 1ns / 1ps
+// meiba_seq: the mode sequencer of the MEIBA buffer (hand-written, synthesisable SystemVerilog).
+//
+// Ports
+//   CLK     1 MHz, always on
+//   RST_N   asynchronous reset, active low: low-power mode applied at once, READY low
+//   MODE    the mode pin (1 fast, 0 low power), asynchronous; two flops synchronise it
+//   BIASOK  1 while the bench reference IREF is present (leaf meiba_biasok), asynchronous
+//   BFAST   bias range of the core (1 fast)
+//   CFAST   compensation of the core (1 fast: the low-power Miller section switched out)
+//   READY   1 once the applied mode has settled
+//
+// Behaviour
+//   - The core only passes through one mixed state, BFAST = 0 with CFAST = 1, which the loop-gain
+//     bench shows stable at every corner (row pm_mixed); the other one (BFAST = 1, CFAST = 0) is
+//     unstable (row pm_mixed_other) and is never entered. Into fast mode CFAST moves first and
+//     BFAST follows MIX_CLKS clocks later; out of it BFAST falls first and CFAST follows.
+//     An asynchronous reset drops both at once.
+//   - READY falls combinationally whenever MODE differs from the mode being applied (so with no
+//     clock edge), at reset, and two clocks after BIASOK falls.
+//   - READY rises after a settling count in the final state: FAST_CLKS or LP_CLKS clocks, each twice
+//     the settling measured on the follow bench (see doc/datasheet.md, mode changes). The count
+//     advances only while the synchronised BIASOK is high, and a BIASOK fall clears it.
+module meiba_seq #(
+  parameter int unsigned MIX_CLKS  = 4,    // clocks in the mixed state: the compensation switch settles
+  parameter int unsigned FAST_CLKS = 16,   // settling count after a change into fast mode
+  parameter int unsigned LP_CLKS   = 400   // settling count after a change into low-power mode
+) (
+  input  logic CLK,
+  input  logic RST_N,
+  input  logic MODE,
+  input  logic BIASOK,
+  output logic BFAST,
+  output logic CFAST,
+  output logic READY
+);
+  localparam int unsigned MAXC = (LP_CLKS > FAST_CLKS) ? LP_CLKS : FAST_CLKS;
+  localparam int unsigned CW = $clog2(MAXC + 1);
+  localparam int unsigned MW = $clog2(MIX_CLKS + 1);
+
+  logic m1, m2;          // MODE through two flops
+  logic k1, k2;          // BIASOK through two flops
+  logic tgt;             // the mode being applied, taken from the synchronised MODE
+  logic [MW-1:0] dwell;  // clocks spent in the mixed state
+  logic [CW-1:0] cnt;    // settling count in the final state
+  logic done;            // the count has reached its end
+
+  // the state is the pair (BFAST, CFAST): (0,0) low power, (0,1) mixed, (1,1) fast
+  wire in_final = tgt ? (BFAST & CFAST) : (~BFAST & ~CFAST);
+  wire [CW-1:0] cnt_end = tgt ? CW'(FAST_CLKS) : CW'(LP_CLKS);
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      m1 <= 1'b0; m2 <= 1'b0;
+      k1 <= 1'b0; k2 <= 1'b0;
+    end else begin
+      m1 <= MODE;   m2 <= m1;
+      k1 <= BIASOK; k2 <= k1;
+    end
+  end
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      tgt <= 1'b0;
+      BFAST <= 1'b0;
+      CFAST <= 1'b0;
+      dwell <= '0;
+    end else begin
+      tgt <= m2;
+      if (tgt && !CFAST) begin                // low power -> mixed: CFAST first
+        CFAST <= 1'b1;
+        dwell <= '0;
+      end else if (!tgt && BFAST) begin       // fast -> mixed: BFAST first
+        BFAST <= 1'b0;
+        dwell <= '0;
+      end else if (CFAST && !BFAST) begin     // in the mixed state
+        if (dwell == MW'(MIX_CLKS - 1)) begin
+          if (tgt) BFAST <= 1'b1;             // -> fast
+          else     CFAST <= 1'b0;             // -> low power
+          dwell <= '0;
+        end else begin
+          dwell <= dwell + 1'b1;
+        end
+      end
+    end
+  end
+
+  // the settling count: cleared by a new target, by leaving the final state and by BIASOK low
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      cnt <= '0;
+      done <= 1'b0;
+    end else if (!in_final || !k2 || (tgt != m2)) begin
+      cnt <= '0;
+      done <= 1'b0;
+    end else if (!done) begin
+      if (cnt == cnt_end - 1'b1) done <= 1'b1;
+      cnt <= cnt + 1'b1;
+    end
+  end
+
+  // combinational fall: MODE against the applied mode, with no clock
+  assign READY = done & k2 & ~(MODE ^ tgt);
+endmodule
