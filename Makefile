@@ -7,14 +7,14 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # the Python with KLayout's module (the layout's EXTBlock step, its picture, the own rule checks)
 PYTHON_EXE ?= /opt/eda/bin/python3
-LEAVES   := meiba_bias meiba_in meiba_aux meiba_out meiba_comp meiba_ctl
+LEAVES   := meiba_bias meiba_in meiba_aux meiba_out meiba_comp meiba_ctl meiba_biasok
 CORE_LEAVES := meiba_bias meiba_in meiba_aux meiba_out meiba_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES)) build/xschem/meiba_core.spice
 BENCHES  := loopgain drive iq levels noise thd offset follow rnoise
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist benches test test-thd signoff crossings pending clean
+.PHONY: all netlist cosim benches test test-thd signoff crossings pending clean
 
 all: benches
 
@@ -24,6 +24,13 @@ include layout/rules/rules.mk
 include layout/layout.mk
 
 netlist: $(NETLISTS)
+
+# the sequencer for ngspice's d_cosim (Icarus): the shell first, for its timescale
+COSIM := build/cosim/meiba_seq.vvp
+cosim: $(COSIM)
+$(COSIM): rtl/meiba_seq_cosim.sv rtl/meiba_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s meiba_seq_cosim -o $@ $^
 
 # xschem needs ~/.xschem; 'set undo_type memory' keeps parallel runs apart
 build/xschem/%.spice: xschem/%.sch
@@ -40,7 +47,7 @@ build/xschem/meiba_core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_LEAVES))
 # go to build/results.
 # A row that is missed or not built is printed, not fatal (the sign-off judges); a sim that does not
 # finish fails.
-benches: $(NETLISTS) layout
+benches: $(NETLISTS) $(COSIM) layout
 	@mkdir -p build/results
 	@set -e; for b in $(BENCHES); do \
 	  echo "== $$b (tt)"; \
@@ -53,12 +60,12 @@ benches: $(NETLISTS) layout
 test-thd:
 	tclsh tests/test_thd.tcl
 
-signoff: $(NETLISTS) layout
+signoff: $(NETLISTS) $(COSIM) layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # outside CI: the binding rows, the main function and THD at the crossings of the specification's
 # ranges (signoff/outside/crossings.toml); recorded in doc/crossings.md. A miss does not stop make.
-crossings: $(NETLISTS)
+crossings: $(NETLISTS) $(COSIM)
 	@mkdir -p build
 	signoff run signoff/outside/crossings.toml >build/crossings.log 2>&1 || true
 	@grep -E '^(PASS|FAIL|OPEN|ERROR)|fail |SIGNOFF' build/crossings.log

@@ -1,18 +1,21 @@
-* noise: input-referred noise density, fast mode, whole buffer (meiba_buf, MODE held high) as a
-* follower into 300 pF and 1 Mohm to 0.25 V; IN = 0.25 V through 50 ohm (its 0.9 nV/rtHz is included).
+* noise: input-referred noise density, fast mode: the core (meiba_core) as a follower into 300 pF and
+* 1 Mohm to 0.25 V, with BFAST and CFAST from their own sources through 1 kohm: .noise sees only the
+* operating point, before any clock edge of the sequencer (review T1), so the controls are set here.
+* IN = 0.25 V through 50 ohm (its 0.9 nV/rtHz is included).
 * .noise from the output to the IN source; en_100k_nv at 100 kHz, with the default sparse solver
 * (KLU breaks .noise).
 .include $ROOT/spice/meiba_core.spice
-.include $ROOT/spice/meiba_buf.spice
 vdd vdd 0 {vdd}
 iref 0 iref 5u
 * the bench reference reaches IREF through its pad and trace: about 10 pF with the source
 cref iref 0 10p
-vmode modes 0 {vdd}
-rmode modes mode 1k
+vbf bfs 0 {vdd}
+rbf bfs bf 1k
+vcf cfs 0 {vdd}
+rcf cfs cf 1k
 vin ins 0 dc 0.25 ac 1
 rin ins in 50
-x1 vdd 0 in out iref mode meiba_buf
+x1 vdd 0 in out out iref bf cf meiba_core
 rl out vl 1Meg
 vl vl 0 0.25
 cl out 0 300p

@@ -18,13 +18,16 @@
 //     An asynchronous reset drops both at once.
 //   - READY falls combinationally whenever MODE differs from the mode being applied (so with no
 //     clock edge), at reset, and two clocks after BIASOK falls.
-//   - READY rises after a settling count in the final state: FAST_CLKS or LP_CLKS clocks, each twice
-//     the settling measured on the follow bench (see doc/datasheet.md, mode changes). The count
+//   - READY rises after a settling count in the final state: FAST_CLKS or LP_CLKS clocks, set so that
+//     READY comes at least twice the settling measured on the follow bench. The count
 //     advances only while the synchronised BIASOK is high, and a BIASOK fall clears it.
 module meiba_seq #(
   parameter int unsigned MIX_CLKS  = 4,    // clocks in the mixed state: the compensation switch settles
-  parameter int unsigned FAST_CLKS = 16,   // settling count after a change into fast mode
-  parameter int unsigned LP_CLKS   = 400   // settling count after a change into low-power mode
+  // READY comes at least twice the settling after MODE's edge (bench follow, chg_settle_us, worst
+  // over the corners on the schematic: 8.5 us into fast mode, 41 us into low power); the edge reaches
+  // the final state after 2-3 clocks of synchronising and MIX_CLKS in the mixed state
+  parameter int unsigned FAST_CLKS = 12,   // READY 19.5 us after MODE's edge into fast mode
+  parameter int unsigned LP_CLKS   = 90    // READY 97.5 us after MODE's edge into low power
 ) (
   input  logic CLK,
   input  logic RST_N,

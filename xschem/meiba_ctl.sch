@@ -4,52 +4,116 @@ K {}
 V {}
 S {}
 E {}
-T {meiba_ctl: mode pin buffer. MODE has a weak pull-down (a floating pin selects low power);
-two inverter stages drive BFAST and CFAST (1 = fast). Ports: VDD VSS MODE BFAST CFAST.} -600 -900 0 0 0.3 0.3 {}
-C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -560 -700 0 0 {name=p3 lab=MODE}
-C {opin.sym} -560 -670 0 0 {name=p4 lab=BFAST}
-C {opin.sym} -560 -640 0 0 {name=p5 lab=CFAST}
-T {MPD: weak pull-down, 0.15u/10u with its gate at VDD: an estimated tens of nA at MODE = VDD (fast mode only; not simulated alone),
-enough to hold a floating pin low} -250 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -500 0 0 {name=MPD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -530 0 0 {name=l1 lab=MODE}
-C {lab_pin.sym} -220 -500 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} -180 -470 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} -180 -500 0 0 {name=l4 lab=VSS}
-T {input inverter: minimum size} 100 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -540 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -570 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 180 -540 0 0 {name=l6 lab=MODE}
-C {lab_pin.sym} 220 -510 0 0 {name=l7 lab=MN}
-C {lab_pin.sym} 220 -540 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -440 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -470 0 0 {name=l9 lab=MN}
-C {lab_pin.sym} 180 -440 0 0 {name=l10 lab=MODE}
-C {lab_pin.sym} 220 -410 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 220 -440 0 0 {name=l12 lab=VSS}
-T {output inverters: 2x, each drives one leaf's switch gates and its local inverter} 400 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -540 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -570 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 480 -540 0 0 {name=l14 lab=MN}
-C {lab_pin.sym} 520 -510 0 0 {name=l15 lab=BFAST}
-C {lab_pin.sym} 520 -540 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -440 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -470 0 0 {name=l17 lab=BFAST}
-C {lab_pin.sym} 480 -440 0 0 {name=l18 lab=MN}
-C {lab_pin.sym} 520 -410 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 520 -440 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -570 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 780 -540 0 0 {name=l22 lab=MN}
-C {lab_pin.sym} 820 -510 0 0 {name=l23 lab=CFAST}
-C {lab_pin.sym} 820 -540 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -440 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -470 0 0 {name=l25 lab=CFAST}
-C {lab_pin.sym} 780 -440 0 0 {name=l26 lab=MN}
-C {lab_pin.sym} 820 -410 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 -440 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -440 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -470 0 0 {name=l29 lab=MN}
-C {lab_pin.sym} 1000 -410 0 0 {name=l30 lab=VSS}
+T {meiba_ctl: the mode pins' buffers. MODE (weak pull-down: a floating pin selects low power) is squared into
+MODEI for the sequencer (rtl/meiba_seq.sv); the sequencer's BSEQ and CSEQ are buffered into BFAST and CFAST
+(1 = fast), which drive the core's switch gates. Ports: VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST.
+Buffer level, outside the drawn core (a schematic): the wire-load estimates on MN, BN and CN stay.} -450 -1100 0 0 0.3 0.3 {}
+C {iopin.sym} -450 -900 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -450 -100 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -450 -550 0 0 {name=p3 lab=MODE}
+C {ipin.sym} 420 -550 0 0 {name=p4 lab=BSEQ}
+C {ipin.sym} 920 -550 0 0 {name=p5 lab=CSEQ}
+C {opin.sym} 320 -550 0 0 {name=p6 lab=MODEI}
+C {opin.sym} 820 -550 0 0 {name=p7 lab=BFAST}
+C {opin.sym} 1320 -550 0 0 {name=p8 lab=CFAST}
+N -450 -900 1320 -900 {}
+N -450 -100 1320 -100 {}
+T {MPD: weak pull-down, 0.15u/10u with its gate at VDD:
+an estimated tens of nA at MODE = VDD (not simulated
+alone), enough to hold a floating pin low} -420 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -350 0 0 {name=MPD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -230 -380 -230 -550 {}
+N -230 -320 -230 -100 {}
+N -230 -350 -200 -350 {}
+N -200 -350 -200 -100 {}
+N -270 -350 -300 -350 {}
+C {lab_pin.sym} -300 -350 0 0 {name=l1 lab=VDD}
+N -450 -550 -20 -550 {}
+T {MODE's inverters:
+minimum size} -60 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 -680 20 -900 {}
+N 20 -620 20 -480 {}
+N 20 -420 20 -100 {}
+N 20 -650 50 -650 {}
+N 50 -650 50 -900 {}
+N 20 -450 50 -450 {}
+N 50 -450 50 -100 {}
+N -20 -650 -20 -450 {}
+N 20 -550 180 -550 {}
+C {lab_wire.sym} 100 -550 0 0 {name=l2 sig_type=std_logic lab=MN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -650 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 -680 220 -900 {}
+N 220 -620 220 -480 {}
+N 220 -420 220 -100 {}
+N 220 -650 250 -650 {}
+N 250 -650 250 -900 {}
+N 220 -450 250 -450 {}
+N 250 -450 250 -100 {}
+N 180 -650 180 -450 {}
+N 220 -550 320 -550 {}
+T {CW1-3: estimated wire
+loads, 5 fF each} 80 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 110 -350 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+N 110 -380 110 -550 {}
+N 110 -320 110 -100 {}
+T {BSEQ's buffer: minimum,
+then 2x for the bias switches} 460 -800 0 0 0.2 0.2 {}
+N 420 -550 480 -550 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -650 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 -680 520 -900 {}
+N 520 -620 520 -480 {}
+N 520 -420 520 -100 {}
+N 520 -650 550 -650 {}
+N 550 -650 550 -900 {}
+N 520 -450 550 -450 {}
+N 550 -450 550 -100 {}
+N 480 -650 480 -450 {}
+N 520 -550 680 -550 {}
+C {lab_wire.sym} 600 -550 0 0 {name=l3 sig_type=std_logic lab=BN}
+C {sg13g2_pr/cap_cpara.sym} 610 -350 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+N 610 -380 610 -550 {}
+N 610 -320 610 -100 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -650 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 -680 720 -900 {}
+N 720 -620 720 -480 {}
+N 720 -420 720 -100 {}
+N 720 -650 750 -650 {}
+N 750 -650 750 -900 {}
+N 720 -450 750 -450 {}
+N 750 -450 750 -100 {}
+N 680 -650 680 -450 {}
+N 720 -550 820 -550 {}
+T {CSEQ's buffer: minimum,
+then 2x for the Cc switches} 960 -800 0 0 0.2 0.2 {}
+N 920 -550 980 -550 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MPC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 -680 1020 -900 {}
+N 1020 -620 1020 -480 {}
+N 1020 -420 1020 -100 {}
+N 1020 -650 1050 -650 {}
+N 1050 -650 1050 -900 {}
+N 1020 -450 1050 -450 {}
+N 1050 -450 1050 -100 {}
+N 980 -650 980 -450 {}
+N 1020 -550 1180 -550 {}
+C {lab_wire.sym} 1100 -550 0 0 {name=l4 sig_type=std_logic lab=CN}
+C {sg13g2_pr/cap_cpara.sym} 1110 -350 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+N 1110 -380 1110 -550 {}
+N 1110 -320 1110 -100 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -650 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 -680 1220 -900 {}
+N 1220 -620 1220 -480 {}
+N 1220 -420 1220 -100 {}
+N 1220 -650 1250 -650 {}
+N 1250 -650 1250 -900 {}
+N 1220 -450 1250 -450 {}
+N 1250 -450 1250 -100 {}
+N 1180 -650 1180 -450 {}
+N 1220 -550 1320 -550 {}
