@@ -22,6 +22,8 @@ all: benches
 include layout/rules/rules.mk
 # the drawn core: layout (build/layout/meiba_core.gds), lvs-netlist, layout-png
 include layout/layout.mk
+# the leaf schematics as SVG pictures in doc/schematics: schematic-svg
+include xschem/svg.mk
 
 netlist: $(NETLISTS)
 

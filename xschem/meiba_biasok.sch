@@ -13,9 +13,9 @@ C {iopin.sym} -450 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -450 -100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -420 -180 0 0 {name=p3 lab=IREF}
 C {ipin.sym} -420 -525 0 0 {name=p4 lab=BFAST}
-C {opin.sym} 1150 -550 0 0 {name=p5 lab=BIASOK}
-N -450 -900 1150 -900 {}
-N -450 -100 1150 -100 {}
+C {opin.sym} 1400 -550 0 0 {name=p5 lab=BIASOK}
+N -450 -900 1400 -900 {}
+N -450 -100 1400 -100 {}
 T {BFN = not BFAST: minimum inverter} -380 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -650 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,78 +47,78 @@ N -20 -330 -60 -330 {}
 N -60 -330 -60 -180 {}
 T {MF1, MF2: fast section, two 0.3u/2u in series
 (0.3u/4u) against the 4u/2u diode: IREF/27,
-0.19 uA; in low power they add IREF/330} 240 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=MF1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -330 0 0 {name=MF2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 220 -480 220 -600 {}
-N 220 -420 220 -360 {}
-N 220 -300 220 -100 {}
-N 220 -450 250 -450 {}
-N 220 -330 250 -330 {}
-N 250 -450 250 -100 {}
-N 180 -450 150 -450 {}
-N 180 -330 150 -330 {}
-N 150 -450 150 -180 {}
-N -420 -180 150 -180 {}
-N 20 -600 580 -600 {}
+0.19 uA; in low power they add IREF/330} 490 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -450 0 0 {name=MF1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -330 0 0 {name=MF2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 470 -480 470 -600 {}
+N 470 -420 470 -360 {}
+N 470 -300 470 -100 {}
+N 470 -450 500 -450 {}
+N 470 -330 500 -330 {}
+N 500 -450 500 -100 {}
+N 430 -450 400 -450 {}
+N 430 -330 400 -330 {}
+N 400 -450 400 -180 {}
+N -420 -180 400 -180 {}
+N 20 -600 830 -600 {}
 T {MPU1, MPU2: threshold, two 0.15u/40u in series,
 gates at VSS: about 0.1 uA (0.07-0.14 over the
 corners); BIASOK trips at IREF 1.2-3.4 uA over both
 modes and the corners (bench biasok, schematic).
 In normal use K sits low and the stack's 0.1 uA
-is the leaf's whole supply current} 480 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -680 0 0 {name=MPU1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MPU2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 420 -650 420 -600 {}
-N 420 -710 420 -770 {}
-N 420 -830 420 -900 {}
-N 420 -680 450 -680 {}
-N 420 -800 450 -800 {}
-N 450 -680 450 -900 {}
-N 380 -680 350 -680 {}
-N 380 -800 350 -800 {}
-N 350 -800 350 -680 {}
-C {lab_pin.sym} 350 -740 0 0 {name=l1 lab=VSS}
+is the leaf's whole supply current} 730 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -680 0 0 {name=MPU1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -800 0 0 {name=MPU2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 670 -650 670 -600 {}
+N 670 -710 670 -770 {}
+N 670 -830 670 -900 {}
+N 670 -680 700 -680 {}
+N 670 -800 700 -800 {}
+N 700 -680 700 -900 {}
+N 630 -680 600 -680 {}
+N 630 -800 600 -800 {}
+N 600 -800 600 -680 {}
+C {lab_pin.sym} 600 -740 0 0 {name=l1 lab=VSS}
 T {first inverter long (0.15u/1u):
 little crowbar current while K
-passes its threshold slowly} 560 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -650 0 0 {name=MP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -450 0 0 {name=MN1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 620 -680 620 -900 {}
-N 620 -620 620 -480 {}
-N 620 -420 620 -100 {}
-N 620 -650 650 -650 {}
-N 650 -650 650 -900 {}
-N 620 -450 650 -450 {}
-N 650 -450 650 -100 {}
-N 580 -650 580 -450 {}
-N 620 -550 780 -550 {}
-T {minimum inverter} 760 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -650 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 -680 820 -900 {}
-N 820 -620 820 -480 {}
-N 820 -420 820 -100 {}
-N 820 -650 850 -650 {}
-N 850 -650 850 -900 {}
-N 820 -450 850 -450 {}
-N 850 -450 850 -100 {}
-N 780 -650 780 -450 {}
-N 820 -550 980 -550 {}
+passes its threshold slowly} 810 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -650 0 0 {name=MP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -450 0 0 {name=MN1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 870 -680 870 -900 {}
+N 870 -620 870 -480 {}
+N 870 -420 870 -100 {}
+N 870 -650 900 -650 {}
+N 900 -650 900 -900 {}
+N 870 -450 900 -450 {}
+N 900 -450 900 -100 {}
+N 830 -650 830 -450 {}
+N 870 -550 1030 -550 {}
+T {minimum inverter} 1010 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -650 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -450 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1070 -680 1070 -900 {}
+N 1070 -620 1070 -480 {}
+N 1070 -420 1070 -100 {}
+N 1070 -650 1100 -650 {}
+N 1100 -650 1100 -900 {}
+N 1070 -450 1100 -450 {}
+N 1100 -450 1100 -100 {}
+N 1030 -650 1030 -450 {}
+N 1070 -550 1230 -550 {}
 T {output 2x: drives the
-sequencer's input} 960 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1020 -680 1020 -900 {}
-N 1020 -620 1020 -480 {}
-N 1020 -420 1020 -100 {}
-N 1020 -650 1050 -650 {}
-N 1050 -650 1050 -900 {}
-N 1020 -450 1050 -450 {}
-N 1050 -450 1050 -100 {}
-N 980 -650 980 -450 {}
-N 1020 -550 1150 -550 {}
+sequencer's input} 1210 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -650 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -450 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1270 -680 1270 -900 {}
+N 1270 -620 1270 -480 {}
+N 1270 -420 1270 -100 {}
+N 1270 -650 1300 -650 {}
+N 1300 -650 1300 -900 {}
+N 1270 -450 1300 -450 {}
+N 1300 -450 1300 -100 {}
+N 1230 -650 1230 -450 {}
+N 1270 -550 1400 -550 {}
 C {lab_wire.sym} -180 -480 0 0 {name=l2 sig_type=std_logic lab=BFN}
-C {lab_wire.sym} 300 -600 0 0 {name=l3 sig_type=std_logic lab=K}
-C {lab_wire.sym} 700 -550 0 0 {name=l4 sig_type=std_logic lab=KB}
-C {lab_wire.sym} 900 -550 0 0 {name=l5 sig_type=std_logic lab=KC}
+C {lab_wire.sym} 550 -600 0 0 {name=l3 sig_type=std_logic lab=K}
+C {lab_wire.sym} 950 -550 0 0 {name=l4 sig_type=std_logic lab=KB}
+C {lab_wire.sym} 1150 -550 0 0 {name=l5 sig_type=std_logic lab=KC}

@@ -11,13 +11,13 @@ Buffer level, outside the drawn core (a schematic): the wire-load estimates on M
 C {iopin.sym} -450 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -450 -100 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -450 -550 0 0 {name=p3 lab=MODE}
-C {ipin.sym} 420 -550 0 0 {name=p4 lab=BSEQ}
-C {ipin.sym} 920 -550 0 0 {name=p5 lab=CSEQ}
+C {ipin.sym} 570 -550 0 0 {name=p4 lab=BSEQ}
+C {ipin.sym} 1220 -550 0 0 {name=p5 lab=CSEQ}
 C {opin.sym} 320 -550 0 0 {name=p6 lab=MODEI}
-C {opin.sym} 820 -550 0 0 {name=p7 lab=BFAST}
-C {opin.sym} 1320 -550 0 0 {name=p8 lab=CFAST}
-N -450 -900 1320 -900 {}
-N -450 -100 1320 -100 {}
+C {opin.sym} 970 -550 0 0 {name=p7 lab=BFAST}
+C {opin.sym} 1620 -550 0 0 {name=p8 lab=CFAST}
+N -450 -900 1620 -900 {}
+N -450 -100 1620 -100 {}
 T {MPD: weak pull-down, 0.15u/10u with its gate at VDD:
 an estimated tens of nA at MODE = VDD (not simulated
 alone), enough to hold a floating pin low} -420 -250 0 0 0.2 0.2 {}
@@ -60,60 +60,60 @@ C {sg13g2_pr/cap_cpara.sym} 110 -350 0 0 {name=CW1 model=cparasitic C=5f spicepr
 N 110 -380 110 -550 {}
 N 110 -320 110 -100 {}
 T {BSEQ's buffer: minimum,
-then 2x for the bias switches} 460 -800 0 0 0.2 0.2 {}
-N 420 -550 480 -550 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -650 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -450 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 520 -680 520 -900 {}
-N 520 -620 520 -480 {}
-N 520 -420 520 -100 {}
-N 520 -650 550 -650 {}
-N 550 -650 550 -900 {}
-N 520 -450 550 -450 {}
-N 550 -450 550 -100 {}
-N 480 -650 480 -450 {}
-N 520 -550 680 -550 {}
-C {lab_wire.sym} 600 -550 0 0 {name=l3 sig_type=std_logic lab=BN}
-C {sg13g2_pr/cap_cpara.sym} 610 -350 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-N 610 -380 610 -550 {}
-N 610 -320 610 -100 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -650 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 720 -680 720 -900 {}
-N 720 -620 720 -480 {}
-N 720 -420 720 -100 {}
-N 720 -650 750 -650 {}
-N 750 -650 750 -900 {}
-N 720 -450 750 -450 {}
-N 750 -450 750 -100 {}
-N 680 -650 680 -450 {}
-N 720 -550 820 -550 {}
+then 2x for the bias switches} 610 -800 0 0 0.2 0.2 {}
+N 570 -550 630 -550 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -650 0 0 {name=MPB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -450 0 0 {name=MNB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 670 -680 670 -900 {}
+N 670 -620 670 -480 {}
+N 670 -420 670 -100 {}
+N 670 -650 700 -650 {}
+N 700 -650 700 -900 {}
+N 670 -450 700 -450 {}
+N 700 -450 700 -100 {}
+N 630 -650 630 -450 {}
+N 670 -550 830 -550 {}
+C {lab_wire.sym} 750 -550 0 0 {name=l3 sig_type=std_logic lab=BN}
+C {sg13g2_pr/cap_cpara.sym} 760 -350 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+N 760 -380 760 -550 {}
+N 760 -320 760 -100 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -650 0 0 {name=MP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -450 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 870 -680 870 -900 {}
+N 870 -620 870 -480 {}
+N 870 -420 870 -100 {}
+N 870 -650 900 -650 {}
+N 900 -650 900 -900 {}
+N 870 -450 900 -450 {}
+N 900 -450 900 -100 {}
+N 830 -650 830 -450 {}
+N 870 -550 970 -550 {}
 T {CSEQ's buffer: minimum,
-then 2x for the Cc switches} 960 -800 0 0 0.2 0.2 {}
-N 920 -550 980 -550 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -650 0 0 {name=MPC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -450 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1020 -680 1020 -900 {}
-N 1020 -620 1020 -480 {}
-N 1020 -420 1020 -100 {}
-N 1020 -650 1050 -650 {}
-N 1050 -650 1050 -900 {}
-N 1020 -450 1050 -450 {}
-N 1050 -450 1050 -100 {}
-N 980 -650 980 -450 {}
-N 1020 -550 1180 -550 {}
-C {lab_wire.sym} 1100 -550 0 0 {name=l4 sig_type=std_logic lab=CN}
-C {sg13g2_pr/cap_cpara.sym} 1110 -350 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-N 1110 -380 1110 -550 {}
-N 1110 -320 1110 -100 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -650 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1220 -680 1220 -900 {}
-N 1220 -620 1220 -480 {}
-N 1220 -420 1220 -100 {}
-N 1220 -650 1250 -650 {}
-N 1250 -650 1250 -900 {}
-N 1220 -450 1250 -450 {}
-N 1250 -450 1250 -100 {}
-N 1180 -650 1180 -450 {}
-N 1220 -550 1320 -550 {}
+then 2x for the Cc switches} 1260 -800 0 0 0.2 0.2 {}
+N 1220 -550 1280 -550 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -650 0 0 {name=MPC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -450 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1320 -680 1320 -900 {}
+N 1320 -620 1320 -480 {}
+N 1320 -420 1320 -100 {}
+N 1320 -650 1350 -650 {}
+N 1350 -650 1350 -900 {}
+N 1320 -450 1350 -450 {}
+N 1350 -450 1350 -100 {}
+N 1280 -650 1280 -450 {}
+N 1320 -550 1480 -550 {}
+C {lab_wire.sym} 1400 -550 0 0 {name=l4 sig_type=std_logic lab=CN}
+C {sg13g2_pr/cap_cpara.sym} 1410 -350 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+N 1410 -380 1410 -550 {}
+N 1410 -320 1410 -100 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 -680 1520 -900 {}
+N 1520 -620 1520 -480 {}
+N 1520 -420 1520 -100 {}
+N 1520 -650 1550 -650 {}
+N 1550 -650 1550 -900 {}
+N 1520 -450 1550 -450 {}
+N 1550 -450 1550 -100 {}
+N 1480 -650 1480 -450 {}
+N 1520 -550 1620 -550 {}

@@ -4,62 +4,89 @@ K {}
 V {}
 S {}
 E {}
-T {meiba_out: push-pull output. MOP (gate X) sources, MON (gate Y) sinks. Ports: VDD VSS X Y OUT BFAST.} -600 -900 0 0 0.3 0.3 {}
-C {iopin.sym} -560 -760 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -560 -730 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -560 -700 0 0 {name=p3 lab=X}
-C {ipin.sym} -560 -670 0 0 {name=p4 lab=Y}
-C {iopin.sym} -560 -640 0 0 {name=p5 lab=OUT}
-C {ipin.sym} -560 -610 0 0 {name=p6 lab=BFAST}
-T {MOP: 96u/0.3u; its rest set-point is MOP:MA6 = 4.8 in W with MA6 in triode (the loop settles
-between it and MON's),
-1.1 mA with X pulled 0.2 V lower by the aux amplifier; short L for a small C_X} 100 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MOP l=0.3u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=X}
-C {lab_pin.sym} 20 -470 0 0 {name=l3 lab=OUT}
-C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=VDD}
-T {MON: its own device (not a mirror copy), 240u/0.5u in all: L = 0.5u has a lower Vt than 0.3u here
-(reverse short-channel), so 1.1 mA flows at Vds 0.14 V well under the Y ceiling, and the sink half of
-a swing needs a Y excursion closer to the source half's (less 2nd harmonic at Y); about 0.2 mA at
-rest with Y = D; gate area 120 um2, under 0.15 Cc. Split 6u (MONA, gate Y) + 232u (MONB, gate GB):
-in low power GB is held at VSS, so MON shrinks 1:30 while the mirror's density grows 14:1 (D rises
-about 0.11 V); with the aux amplifier now working in low power the loop settles nearer MOP's set-point,
-and 6u keeps the low-power rest current near 5 uA with MA6 at 20u (8u gave 6.2 uA)} 100 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MONA l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=OUT}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=Y}
-C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MONB l=0.5u w=232u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=OUT}
-C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=GB}
-C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VSS}
-T {MTN/MTP: gate from Y to GB in fast mode, 10u and 4u /0.13u: under 1 kohm into MONB's 1 pF, a pole near 100 MHz;
-MPD holds GB at VSS in low power; MI1/MI2 make BFN locally} 100 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MTN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=BFAST}
-C {lab_pin.sym} 20 -70 0 0 {name=l15 lab=GB}
-C {lab_pin.sym} 20 -100 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 0 {name=l17 lab=Y}
-C {lab_pin.sym} 280 -100 0 0 {name=l18 lab=BFN}
-C {lab_pin.sym} 320 -70 0 0 {name=l19 lab=GB}
-C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l21 lab=GB}
-C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=BFN}
-C {lab_pin.sym} 620 -70 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 -100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -100 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -130 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} -320 -100 0 0 {name=l26 lab=BFAST}
-C {lab_pin.sym} -280 -70 0 0 {name=l27 lab=BFN}
-C {lab_pin.sym} -280 -100 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -30 0 0 {name=l29 lab=BFN}
-C {lab_pin.sym} -320 0 0 0 {name=l30 lab=BFAST}
-C {lab_pin.sym} -280 30 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} -280 0 0 0 {name=l32 lab=VSS}
+T {meiba_out: push-pull output. MOP (gate X) sources, MON (gate Y) sinks. Ports: VDD VSS X Y OUT BFAST.} -300 -680 0 0 0.3 0.3 {}
+T {MOP: 96u/0.3u; its rest set-point is MOP:MA6 = 4.8 in W
+with MA6 in triode (the loop settles between it and MON's),
+1.1 mA with X pulled 0.2 V lower by the aux amplifier;
+short L for a small C_X} 900 -610 0 0 0.2 0.2 {}
+T {MON: its own device (not a mirror copy), 240u/0.5u in all: L = 0.5u has a lower Vt
+than 0.3u here (reverse short-channel), so 1.1 mA flows at Vds 0.14 V well under
+the Y ceiling, and the sink half of a swing needs a Y excursion closer to the source
+half's (less 2nd harmonic at Y); about 0.2 mA at rest with Y = D; gate area 120 um2,
+under 0.15 Cc. Split 6u (MONA, gate Y) + 232u (MONB, gate GB): in low power GB is
+held at VSS, so MON shrinks 1:30 while the mirror's density grows 14:1 (D rises
+about 0.11 V); with the aux amplifier now working in low power the loop settles
+nearer MOP's set-point, and 6u keeps the low-power rest current near 5 uA with MA6
+at 20u (8u gave 6.2 uA)} 780 180 0 0 0.2 0.2 {}
+T {MTN/MTP: gate from Y to GB in fast mode, 10u and 4u /0.13u:
+under 1 kohm into MONB's 1 pF, a pole near 100 MHz;
+MPD holds GB at VSS in low power; MI1/MI2 make BFN locally} 200 180 0 0 0.2 0.2 {}
+N -300 -500 1220 -500 {}
+N -300 140 1080 140 {}
+N 260 -400 1180 -400 {}
+N 1220 -500 1220 -430 {}
+N 1220 -430 1220 -400 {}
+N 1220 -370 1220 -40 {}
+N 880 -40 1080 -40 {}
+N 1080 -40 1220 -40 {}
+N 1220 -40 1460 -40 {}
+N 1080 10 1080 -40 {}
+N 1080 40 1080 70 {}
+N 1080 70 1080 140 {}
+N 880 10 880 -40 {}
+N 880 40 880 70 {}
+N 880 70 880 140 {}
+N 260 -260 420 -260 {}
+N 420 -260 660 -260 {}
+N 660 -260 1000 -260 {}
+N 1000 -260 1000 40 {}
+N 1000 40 1040 40 {}
+N 420 -260 420 -210 {}
+N 420 -150 420 -110 {}
+N 420 -180 426 -180 {}
+N 426 -180 426 -225 {}
+N 426 -225 500 -225 {}
+N 660 -260 660 -210 {}
+N 660 -150 660 -110 {}
+N 660 -180 666 -180 {}
+N 666 -180 666 -135 {}
+N 666 -135 740 -135 {}
+N 420 -110 660 -110 {}
+N 660 -110 800 -110 {}
+N 800 -110 800 40 {}
+N 800 40 840 40 {}
+N 420 -110 420 10 {}
+N 420 40 420 70 {}
+N 420 70 420 140 {}
+N 20 -180 200 -180 {}
+N 200 -180 380 -180 {}
+N 200 -180 200 40 {}
+N 200 40 380 40 {}
+N 20 -500 20 -430 {}
+N 20 -430 20 -400 {}
+N 20 -370 20 -180 {}
+N 20 -180 20 10 {}
+N 20 40 20 70 {}
+N 20 70 20 140 {}
+N -20 -400 -20 -220 {}
+N -20 -220 -20 40 {}
+N -300 -220 -20 -220 {}
+C {iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -300 140 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 260 -400 0 0 {name=p3 lab=X}
+C {ipin.sym} 260 -260 0 0 {name=p4 lab=Y}
+C {iopin.sym} 1460 -40 0 0 {name=p5 lab=OUT}
+C {ipin.sym} -300 -220 0 0 {name=p6 lab=BFAST}
+C {lab_wire.sym} 560 -110 0 0 {name=l15 lab=GB}
+C {lab_wire.sym} 140 -180 0 0 {name=l27 lab=BFN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MOP l=0.3u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 40 0 0 {name=MONA l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=MONB l=0.5u w=232u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -180 0 0 {name=MTN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -180 0 0 {name=l14 lab=BFAST}
+C {lab_pin.sym} 740 -135 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -225 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

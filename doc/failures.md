@@ -47,9 +47,24 @@ Left: the mode change into low power now dips OUT by 218-299 mV (glitch_mv), as 
 Seen: iq_fast_mismatch, 2-3 of 10 samples: "timestep too small ... node iref" 60 ns after MODE fell
 (sign-off runs of 2026-12-25). Switching MS0 under MD1's source instead of its drain, a slower BFN
 edge (L = 4u inverter) and method=trap did not remove it in every sample.
-Fix: the iq bench takes each mode from its own transient from power-up; mode changes stay the follow
-bench's, which runs at every corner and under mismatch without the fault. The bias-switch
-transient itself stays a risk to watch in the follow bench.
+First fix: the iq bench took each mode from its own transient from power-up.
+
+Circuit-level cause (stage 3). A scratch bench (the extracted core as a follower into 1 Mohm + 30 pF,
+meiba_ctl driving BFAST alone, or BFAST and CFAST together, low at 100 us with a 0.2 us input ramp;
+tran step limit 0.5 us; ten mismatch samples at tt) stalls in 3 of 10 samples either way, at
+100.06 us: before BFAST or BFN has moved at all (BFAST 1.20 V, BFN 0.00 V). At that instant MD1's
+source node SB sits at 0.3302 V against IREF's 0.3304 V. In fast mode MS0 is off and nothing but
+leakage holds SB: MD1's 96 um (eight extracted devices) sit with gate and drain on IREF and
+Vds = 0.2 mV, a huge conductance from IREF to a node that has almost none to anything else. The
+first disturbance (the control edge coupling in) leaves Newton's step at IREF ill-conditioned and the
+timestep collapses. The cause is the floating node, not the bias step: CFAST plays no part (BFAST
+alone stalls too), and the switch moves later than the stall.
+Where it stands: the follow bench's mode changes into low power (the sequencer moves BFAST first,
+CFAST four clocks later) ran ten mismatch samples at tt without a stall (row follow_mismatch, scratch
+run of 5c12732), and the iq bench now takes low power first and changes into fast mode in one
+transient. The node itself is not mended yet: the mend is a weak always-on keeper that defines SB in
+fast mode (a long NMOS to VSS, tens of nA, 1 % of IREF), a change to meiba_bias and to the drawn
+core; it stays in signoff/pending (f5_floating_sb).
 
 ## F6. No margin on pm_fast and thd_fast for layout (review V1, V2)
 Seen: pm_fast 45.03 deg (fast corner, 300 pF, 1 kohm) and thd_fast -55.07 dB (slow), the sign-off run
