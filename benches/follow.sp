@@ -67,6 +67,8 @@ save v(out) v(in) v(mode) v(ready) v(x1.bfast) v(x1.cfast)
 let tend = te + 4*tp
 let tmax = tp/200
 tran 10n $&tend 0 $&tmax
+* the waveforms for the datasheet's plot of a mode change (doc/plots)
+wrdata follow_wave.dat v(out) v(in) v(ready) v(mode)
 let err = abs(v(out) - v(in))*1000
 * ---- the plateaus
 let t1 = te + tp - 10n

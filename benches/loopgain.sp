@@ -48,6 +48,10 @@ foreach vi_dc 0.25 0.15 0.35
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/PI*cph(t)
+* the curve at IN = 0.25 V, for the datasheet's plot (doc/plots)
+  if $vi_dc = 0.25
+    wrdata loopgain_curve.dat tdb tph
+  end
   let ugf1 = -1
   let ugf2 = -1
   meas ac ugf1 when tdb=0 cross=1
