@@ -24,6 +24,9 @@ include layout/rules/rules.mk
 include layout/layout.mk
 # the leaf schematics as SVG pictures in doc/schematics: schematic-svg
 include xschem/svg.mk
+# the sequencer's logic benches (make logic) and its layout flow (make flow)
+include tb/logic.mk
+include flow/flow.mk
 
 netlist: $(NETLISTS)
 

@@ -17,7 +17,8 @@
 //     BFAST follows MIX_CLKS clocks later; out of it BFAST falls first and CFAST follows.
 //     An asynchronous reset drops both at once.
 //   - READY falls combinationally whenever MODE differs from the mode being applied (so with no
-//     clock edge), at reset, and two clocks after BIASOK falls.
+//     clock edge), at reset, and two clocks after BIASOK falls; it stays low while the synchroniser
+//     holds a MODE level other than the applied one (a short MODE pulse already caught).
 //   - READY rises after a settling count in the final state: FAST_CLKS or LP_CLKS clocks, set so that
 //     READY comes at least twice the settling measured on the follow bench. The count
 //     advances only while the synchronised BIASOK is high, and a BIASOK fall clears it.
@@ -102,6 +103,7 @@ module meiba_seq #(
     end
   end
 
-  // combinational fall: MODE against the applied mode, with no clock
-  assign READY = done & k2 & ~(MODE ^ tgt);
+  // combinational fall: MODE against the applied mode, with no clock; and no rise while a change is
+  // still in the synchroniser (a MODE pulse that m1 caught and that has ended already)
+  assign READY = done & k2 & ~(MODE ^ tgt) & ~(m1 ^ tgt) & ~(m2 ^ tgt);
 endmodule

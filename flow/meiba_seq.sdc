@@ -1,0 +1,33 @@
+# Constraints of meiba_seq, the mode sequencer (hand-written). Ports and leaf pins only: the
+# sign-off timing reads the routed design flat.
+current_design meiba_seq
+
+# CLK: 1 MHz, always on; 0.5 ns for its jitter and the tree's skew beyond the model, at setup and
+# hold; its edge from the chip's clock buffer, 0.5 ns (units: ns, Liberty's)
+set clk_period 1000.0
+create_clock -name CLK -period $clk_period [get_ports CLK]
+set_clock_uncertainty 0.5 [get_clocks CLK]
+set_clock_transition 0.5 [get_clocks CLK]
+
+# a pin of the chip's digital section drives each input; each output drives a gate of the buffer's
+# switch logic (meiba_ctl's inverters) and its wiring, 20 fF (Liberty's unit: pF)
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {MODE BIASOK RST_N}]
+set_load 0.02 [get_ports {BFAST CFAST READY}]
+
+# MODE and BIASOK are asynchronous: each enters two flops on CLK (the synchroniser), so their paths
+# into a flop carry no clock relation; each is only held short, 10 ns from the pin to the first
+# flop's D, with no clock latency
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {MODE BIASOK}] -to [all_registers -data_pins]
+
+# READY falls combinationally when MODE differs from the applied mode, so it is asynchronous to CLK
+# for its reader too: every path to it, from MODE (no clock) and from the flops (from the clock's
+# edge at the source, tree included), is held to 10 ns, a hundredth of the period
+set_max_delay 10.0 -to [get_ports READY]
+
+# RST_N is an asynchronous reset whose release comes from the chip's reset logic in the CLK domain:
+# its assertion is asynchronous, its release is timed (recovery and removal at every flop) against an
+# arrival at a fifth of the period
+set_input_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports RST_N]
+
+# BFAST and CFAST go to the buffer's switches (meiba_ctl), given a fifth of the period
+set_output_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports {BFAST CFAST}]
