@@ -49,22 +49,28 @@ Seen: iq_fast_mismatch, 2-3 of 10 samples: "timestep too small ... node iref" 60
 edge (L = 4u inverter) and method=trap did not remove it in every sample.
 First fix: the iq bench took each mode from its own transient from power-up.
 
-Circuit-level cause (stage 3). A scratch bench (the extracted core as a follower into 1 Mohm + 30 pF,
-meiba_ctl driving BFAST alone, or BFAST and CFAST together, low at 100 us with a 0.2 us input ramp;
-tran step limit 0.5 us; ten mismatch samples at tt) stalls in 3 of 10 samples either way, at
-100.06 us: before BFAST or BFN has moved at all (BFAST 1.20 V, BFN 0.00 V). At that instant MD1's
-source node SB sits at 0.3302 V against IREF's 0.3304 V. In fast mode MS0 is off and nothing but
-leakage holds SB: MD1's 96 um (eight extracted devices) sit with gate and drain on IREF and
-Vds = 0.2 mV, a huge conductance from IREF to a node that has almost none to anything else. The
-first disturbance (the control edge coupling in) leaves Newton's step at IREF ill-conditioned and the
-timestep collapses. The cause is the floating node, not the bias step: CFAST plays no part (BFAST
-alone stalls too), and the switch moves later than the stall.
-Where it stands: the follow bench's mode changes into low power (the sequencer moves BFAST first,
-CFAST four clocks later) ran ten mismatch samples at tt without a stall (row follow_mismatch, scratch
-run of 5c12732), and the iq bench now takes low power first and changes into fast mode in one
-transient. The node itself is not mended yet: the mend is a weak always-on keeper that defines SB in
-fast mode (a long NMOS to VSS, tens of nA, 1 % of IREF), a change to meiba_bias and to the drawn
-core; it stays in signoff/pending (f5_floating_sb).
+Looking for the circuit-level cause (stage 3). A scratch bench (the extracted core as a follower into
+1 Mohm + 30 pF, meiba_ctl driving BFAST alone, or BFAST and CFAST together, low from 100 us with a
+0.2 us input ramp; tran step limit 0.5 us; ten mismatch samples at tt) stalls in 3 of 10 samples
+either way, at 100.06 us, at node iref: before BFAST or BFN has moved at all (BFAST 1.20 V, BFN
+0.00 V; the ramp at meiba_ctl's input is at 0.84 V and its first inverter has not switched). So the
+bias step is not the cause, and CFAST plays no part.
+- Attempt 1, the floating node: in fast mode MS0 is off and only leakage holds MD1's source node SB,
+  which sat at 0.3302 V against IREF's 0.3304 V. A keeper on SB (MK, 0.5u/10u on the IREF gate line,
+  drawn in a scratch copy of the core: DRC and LVS clean) held SB at 0.2475 V, and the stall stayed:
+  4 of 10 samples with both controls, 1 of 10 with BFAST alone. The floating node is not the cause;
+  the keeper was not kept.
+- Attempt 2, the failing sample alone (sample 9, BFAST alone, with the keeper): a step limit of
+  0.1 us, method=trap, a 2 us input ramp, or IREF without its 10 pF each remove the stall; the
+  circuit's nodes are at rest up to the failing step (IREF 0.327068 V, Y 0.26648 V, OUT 0.24982 V
+  unchanged from 94.7 us).
+Finding: the stall is ngspice's step control after long steps at rest, at the first breakpoint of
+the control input, in some mismatch samples; no circuit behaviour was found behind it. The sign-off
+benches stay clear of it: the follow bench's changes into low power (the sequencer moves BFAST first,
+CFAST four clocks later; step limit tp/200) ran ten mismatch samples at tt without a stall (row
+follow_mismatch, scratch run of 5c12732), and the iq bench takes low power first and changes into
+fast mode in one transient. No circuit-level cause is given, so the item stays in signoff/pending
+(f5_cause).
 
 ## F6. No margin on pm_fast and thd_fast for layout (review V1, V2)
 Seen: pm_fast 45.03 deg (fast corner, 300 pF, 1 kohm) and thd_fast -55.07 dB (slow), the sign-off run
