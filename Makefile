@@ -27,6 +27,10 @@ include xschem/svg.mk
 # the sequencer's logic benches (make logic) and its layout flow (make flow)
 include tb/logic.mk
 include flow/flow.mk
+# the model's rules: test-settle (the settling measurement's tests) and thd-long (the model's long THD record)
+include model/model.mk
+# the datasheet's curves: make plots
+include doc/plots/plots.mk
 
 netlist: $(NETLISTS)
 
@@ -80,7 +84,7 @@ crossings: $(NETLISTS) $(COSIM)
 pending:
 	@echo "== signoff/pending: not met or not built"; grep -v '^\s*\(#\|$$\)' signoff/pending
 
-test: test-thd test-rules layout check-rules signoff
+test: test-thd test-settle test-rules layout check-rules signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""make_plots.py: the datasheet's curves (doc/plots/*.png), generated from the runs that `make plots`
+makes at the typical corner (on the extracted core, meiba_ctl and meiba_biasok as schematics, the
+model from its model bench). Hand-written; its PNGs are generated: don't edit them.
+
+    make_plots.py RUNS OUT      RUNS: build/plots (the runs' folders), OUT: doc/plots
+
+Each plot says its view and the run in its title. A missing or empty input stops the script."""
+import glob
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def need(pattern):
+    hits = sorted(glob.glob(pattern))
+    if not hits:
+        sys.exit(f"make_plots: missing input {pattern}")
+    return hits[0]
+
+
+def load(path, ncol):
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[0] < 10 or d.shape[1] < ncol:
+        sys.exit(f"make_plots: {path} holds no usable data")
+    return d
+
+
+def save(fig, out, name):
+    path = os.path.join(out, name)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+def loopgain(runs, out, tag):
+    """Loop gain broken at OUT, fast mode, 300 pF: magnitude and phase for 1 Mohm and 100 ohm."""
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    for rl, lab in (("1Meg", "300 pF, 1 Mohm"), ("100", "300 pF, 100 ohm")):
+        d = load(need(f"{runs}/loopgain/spec/loopgain/tt_cload_300p_mode_1*_rload_{rl}/loopgain_curve.dat"), 4)
+        f, mag, ph = d[:, 0], d[:, 1], d[:, 3]
+        a1.semilogx(f, mag, label=lab)
+        a2.semilogx(f, ph, label=lab)
+    a1.axhline(0, color="k", lw=0.5)
+    a2.axhline(-180, color="k", lw=0.5)
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase of T (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend()
+    a1.grid(True, which="both", lw=0.3)
+    a2.grid(True, which="both", lw=0.3)
+    a1.set_title(f"Loop gain, fast mode, IN = 0.25 V, tt (extracted core; {tag})")
+    save(fig, out, "loopgain_300p.png")
+
+
+def mode_change(runs, out, tag):
+    """The change into each mode with IN at 0.35 V: OUT - IN, MODE and READY."""
+    fig, axes = plt.subplots(2, 1, figsize=(7, 6))
+    for ax, (m, name, ta, win) in zip(axes, ((1, "fast", 300e-6, 40e-6), (0, "low power", 60e-6, 150e-6))):
+        d = load(need(f"{runs}/follow/spec/follow/tt_mode_{m}*/follow_wave.dat"), 8)
+        t, vout, vin, rdy, mode = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+        sel = (t > ta - 0.1 * win) & (t < ta + win)
+        tu = (t[sel] - ta) * 1e6
+        ax.plot(tu, (vout[sel] - vin[sel]) * 1e3, label="OUT - IN (mV)")
+        ax2 = ax.twinx()
+        ax2.plot(tu, mode[sel], "g--", lw=0.8, label="MODE (V)")
+        ax2.plot(tu, rdy[sel], "r", lw=0.8, label="READY (V)")
+        ax2.set_ylim(-0.1, 1.5)
+        ax.set_ylabel("OUT - IN (mV)")
+        ax.set_title(f"Change into {name} mode, IN 0.35 V, tt (follow bench; {tag})", fontsize=9)
+        ax.grid(True, lw=0.3)
+        h1, l1 = ax.get_legend_handles_labels()
+        h2, l2 = ax2.get_legend_handles_labels()
+        ax.legend(h1 + h2, l1 + l2, fontsize=7, loc="lower right")
+    axes[-1].set_xlabel("time from MODE's edge (us)")
+    fig.tight_layout()
+    save(fig, out, "mode_change.png")
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: make_plots.py RUNS OUT TAG")
+    runs, out, tag = sys.argv[1:4]
+    os.makedirs(out, exist_ok=True)
+    loopgain(runs, out, tag)
+    mode_change(runs, out, tag)
+
+
+if __name__ == "__main__":
+    main()
