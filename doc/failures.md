@@ -131,3 +131,17 @@ commits d9b40ca to 6a8d321); the last run passes DRC, LVS, extraction and ugf_co
   whole gap between MIM units filled with TopMetal1.
 - Magic's `save` with a path renamed the top cell to its path. Fix: the script works in its output
   folder.
+
+## F8. The model's first cut settled 16 % early at the slow corner (model_settle)
+Seen: model bench, first cut of model/meiba.sv (small-signal fit only: GBW, Rc, Cc, CY, tx, the output
+stage's static curve, slews and current limits): the model's 1% settling of the 0.175 -> 0.325 V step
+into 1 kohm + 300 pF came 8.7 % early at tt and 16.3 % early at slow, against the limit of 15 %
+(scratch runs of the model bench while the model was built).
+Cause: on a large rising error the transistors' output stage gets extra drive through the auxiliary
+pair (it compares Y with the mirror node D, which follows the input error), and then stalls before
+the last millivolts; a small-signal fit can't see that drive.
+Fix: one large-signal parameter, kff, an added drive ef(e) = e^3/(e^2 + EC^2) on rising errors (nil in
+small signal), bisected so that the model's settling matches the transistors' on the slow block sim:
+a rising 0.15 -> 0.35 V step with a 10 ns edge. The row's step (0.175 -> 0.325 V, 100 ns edge) is a
+different but similar stimulus, so model_settle is not a fully independent check of kff; doc/model.md
+says so. After the fix: 1.30 % (tt), 8.64 % (slow), 6.63 % (fast).
