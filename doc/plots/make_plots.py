@@ -3,10 +3,12 @@
 makes at the typical corner (on the extracted core, meiba_ctl and meiba_biasok as schematics, the
 model from its model bench). Hand-written; its PNGs are generated: don't edit them.
 
-    make_plots.py RUNS OUT      RUNS: build/plots (the runs' folders), OUT: doc/plots
+    make_plots.py RUNS OUT TAG  RUNS: build/plots (the runs' folders), OUT: doc/plots,
+                                TAG: the run's name, printed in each title
 
 Each plot says its view and the run in its title. A missing or empty input stops the script."""
 import glob
+import re
 import os
 import sys
 
@@ -81,6 +83,52 @@ def mode_change(runs, out, tag):
     save(fig, out, "mode_change.png")
 
 
+def step(runs, out, tag):
+    """The model bench's step, 0.175 -> 0.325 V into 1 kohm + 300 pF, fast mode: transistors and model."""
+    base = f"{runs}/model/spec/model/tt"
+    tr = load(need(f"{base}/step_tran.dat"), 2)
+    mo = load(need(f"{base}/model_step.dat"), 2)
+    fig, ax = plt.subplots(figsize=(7, 4))
+    ax.plot((tr[:, 0] - 1e-6) * 1e6, tr[:, 1], label="transistors (extracted core)")
+    ax.plot((mo[:, 0] - 1e-6) * 1e6, mo[:, 1], "--", label="model (model/meiba.sv, fitted at tt)")
+    for v in (0.325 - 0.0015, 0.325 + 0.0015):
+        ax.axhline(v, color="k", lw=0.4)
+    ax.set_xlim(-0.2, 1.5)
+    ax.set_xlabel("time from the step (us)")
+    ax.set_ylabel("OUT (V)")
+    ax.set_title(f"Step 0.175 -> 0.325 V, 1 kohm + 300 pF, fast, tt ({tag})", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, out, "step.png")
+
+
+def thd_amplitude(runs, out, tag):
+    """The model's long THD record against amplitude (make thd-long), with the transistors at 80 mV."""
+    path = "build/model/thd_long.csv"
+    if not os.path.exists(path):
+        sys.exit(f"make_plots: missing input {path}")
+    rows = [r.split(",") for r in open(path).read().splitlines()
+            if r and not r.startswith("#") and not r.startswith("amp_mv")]
+    if len(rows) < 3:
+        sys.exit(f"make_plots: {path} holds too few rows")
+    amp = np.array([float(r[0]) for r in rows])
+    thd = np.array([float(r[1]) for r in rows])
+    txt = open(need(f"{runs}/model.txt")).read()
+    m = re.search(r"thd_tran_db=(-?[0-9.]+)", txt)
+    if not m:
+        sys.exit("make_plots: the model run printed no thd_tran_db")
+    fig, ax = plt.subplots(figsize=(7, 4))
+    ax.plot(amp, thd, "o-", label="model, 200 periods (make thd-long)")
+    ax.plot([80], [float(m.group(1))], "s", label="transistors, extracted core, 5 periods (model bench)")
+    ax.axhline(-55, color="r", lw=0.5, label="thd_fast limit (slow corner)")
+    ax.set_xlabel("amplitude about 0.25 V (mV)")
+    ax.set_ylabel("THD (dB)")
+    ax.set_title(f"THD at 20 kHz into 100 ohm, fast mode, tt: model figures ({tag})", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, out, "thd_amplitude.png")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: make_plots.py RUNS OUT TAG")
@@ -88,6 +136,8 @@ def main():
     os.makedirs(out, exist_ok=True)
     loopgain(runs, out, tag)
     mode_change(runs, out, tag)
+    step(runs, out, tag)
+    thd_amplitude(runs, out, tag)
 
 
 if __name__ == "__main__":
