@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LEAVES   := meiba_bias meiba_in meiba_aux meiba_out meiba_comp meiba_ctl meiba_biasok
 CORE_LEAVES := meiba_bias meiba_in meiba_aux meiba_out meiba_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES)) build/xschem/meiba_core.spice
-BENCHES  := loopgain drive iq levels noise thd offset follow rnoise
+BENCHES  := loopgain drive iq levels noise thd offset follow rnoise biasok model logic flow
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -64,7 +64,7 @@ benches: $(NETLISTS) $(COSIM) layout
 	  grep -q '^Not a sign-off' build/results/$$b.txt || { cat build/results/$$b.txt; echo "signoff sim $$b did not finish"; exit 1; }; \
 	  grep -E "^$$b tt" build/results/$$b.txt || true; \
 	done
-	@echo; echo "== results at typical (the drawn core extracted, meiba_ctl a schematic)"; grep -h '^row' $(patsubst %,build/results/%.txt,$(BENCHES))
+	@echo; echo "== results at typical (the drawn core extracted; meiba_ctl and meiba_biasok schematics; the sequencer its RTL)"; grep -h '^row' $(patsubst %,build/results/%.txt,$(BENCHES))
 
 test-thd:
 	tclsh tests/test_thd.tcl

@@ -4,11 +4,17 @@ MEIBA design review table
 Each finding of the reviews of the plan and of the first circuit, by its number: the failing case, its
 severity, the fix or the reason it stays open, the row or run that covers it, and its state. The
 findings are those of the plan review (R1-R9), the second review's cases (S1-S5), the review of the
-first circuit (V1-V5) and the review of the revised plan (T1-T5); T1, T3 and T4 and the sequencer's
-cases belong to stage 3 (mode sequencer, model) and stay open until it lands.
+first circuit (V1-V5) and the review of the revised plan (T1-T5).
 
 Runs named here, all of 2026-12-25:
 
+- **Run F**: ``make test`` on commit 5962a1b: ``signoff run signoff/meiba.toml`` SIGNOFF PASS, 32 of
+  32 rows met and the three planted faults of that configuration caught; every row on the extracted
+  core with meiba_ctl and meiba_biasok as schematics and the sequencer's RTL through d_cosim (signoff
+  labels those rows "on the schematic"); the model, logic and flow command benches.
+  ``signoff run signoff/meiba_core.toml`` SIGNOFF PASS (DRC, LVS, extraction, ugf_core, layout
+  fault). The closing figures of doc/datasheet.md.
+- **Run X**: ``signoff run signoff/meiba_crossings.toml`` on commit 707fd44: SIGNOFF PASS.
 - **Run E**: ``signoff run signoff/meiba.toml`` on commit fffdfdd. Every row on the **extracted** core
   (meiba_core drawn in layout/meiba_core.tcl, extracted by Magic, capacitance only); meiba_ctl stays a
   schematic, so signoff labels the rows whose benches include it (drive, iq, noise, thd, follow,
@@ -118,9 +124,10 @@ Runs named here, all of 2026-12-25:
    * - S2
      - READY rows pass with a dead amplifier (IN at 0.25 V).
      - serious
-     - Mode changes measured with IN at 0.35 V and at 0.15 V: stage 3.
-     - ready_fast, ready_lp (pending)
-     - open, not built
+     - The follow bench changes mode with IN at 0.35 V and again at 0.15 V, through the sequencer;
+       ready_err_mv is the larger |OUT-IN| at READY's rise.
+     - ready_fast 0.70 mV, ready_lp 1.93 mV worst, run F
+     - closed
    * - S3
      - No bench shows the sequencer's mixed state stable.
      - serious
@@ -139,9 +146,12 @@ Runs named here, all of 2026-12-25:
    * - S5
      - READY stays high 2-3 us after MODE changes.
      - serious
-     - READY falls combinationally whenever MODE differs from the applied mode: stage 3.
-     - logic_bench, ready_* (pending)
-     - open, not built
+     - rtl/meiba_seq.sv: READY = count done AND synchronised BIASOK AND MODE equal to the applied mode
+       (combinational, no clock edge), and low while the synchroniser holds another level. The logic
+       bench checks the fall in the same time step (R1) and no rise behind a caught pulse (R8); the
+       planted fault seq_ready_no_mode_compare is caught.
+     - logic_bench 0 failures, run F; fault caught, run F
+     - closed
    * - V1
      - pm_fast 45.03 deg (fast, 300 pF, 1 kohm) and thd_fast -55.07 dB (slow): no margin for layout.
      - serious
@@ -187,31 +197,40 @@ Runs named here, all of 2026-12-25:
    * - T1
      - With the sequencer in the buffer, .noise sees the reset state.
      - serious
-     - Noise and AC benches take BFAST and CFAST from sources once the sequencer exists: stage 3.
-       Today the buffer has no sequencer (MODE drives meiba_ctl directly).
-     - noise_fast, loopgain (when the sequencer lands)
-     - open, stage 3
+     - The noise bench and loopgain take the core with BFAST and CFAST from their own sources; so do
+       the model bench's block simulations. Transient benches run CLK from power-up and reach their
+       mode through the sequencer (d_cosim).
+     - noise_fast 22.85 nV/rtHz worst, pm_fast, pm_lp, model_settle, run F
+     - closed
    * - T2
      - A fault patched into a leaf schematic alone moves no row once the core is drawn.
      - serious
-     - The circuit fault patches meiba_ctl, which stays a schematic (its MODE pull-down with W and L
-       swapped), caught by drive_sink; the layout fault patches layout/meiba_core.tcl. The fault that
-       moves a model figure is stage 3.
-     - [[fault]] ctl_pulldown_wl_swapped (signoff/meiba.toml) and layout_inn_kelvin_to_out
-       (signoff/meiba_core.toml): both caught, runs E and C
-     - closed for stage 2's faults
+     - Circuit faults patch meiba_ctl (a schematic: MODE pull-down W and L swapped) or the drawn
+       core's leaf and layout script alike (core_monb_width_slip: MONB's W as its finger count). The
+       latter moves the model's sink limit, which the model bench refits from the same faulted core
+       (1.90 mA to 0.68 mA at tt, while model_settle stays met at 5.1 %: signoff sim of the model
+       bench at tt on a copy of the tree with the patch applied, the circuit of af76a1f and the
+       model bench as committed with this table), so model_settle can't catch it; drive_sink does.
+     - [[fault]] ctl_pulldown_wl_swapped and core_monb_width_slip (signoff/meiba.toml),
+       layout_inn_kelvin_to_out (signoff/meiba_core.toml): all caught, run F
+     - closed
    * - T3
      - A linear model has no THD inside the signal window.
      - serious
-     - The model takes the output stage's static nonlinearity per direction: stage 3.
-     - model rows (pending)
-     - open, not built
+     - model/meiba.sv holds the output stage's static curve per direction and the first stage's
+       error against Y, fitted to a slow load sweep of the extracted core at each corner; project row
+       thd_model holds the model's THD within 3 dB of the transistors before the long record
+       (make thd-long) is published.
+     - thd_model 1.31 dB worst (tt), run F
+     - closed
    * - T4
      - READY stays high when IREF is lost after READY rose.
      - serious
-     - READY = finished count AND synchronised BIASOK: stage 3.
-     - meiba_biasok, logic_bench (pending)
-     - open, not built
+     - xschem/meiba_biasok.sch (IREF's gate line against a weak PMOS threshold, squared by inverters);
+       the sequencer counts only while BIASOK is high and a fall clears the count. The follow bench
+       removes IREF for 10 us while READY is high.
+     - biasok rows (trip at 1.12-3.26 uA), ready_iref_loss 1 at every corner, logic_bench, run F
+     - closed
    * - T5
      - A Kelvin line from INN to OUT inside the core contradicts INN as a core port.
      - moderate

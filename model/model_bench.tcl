@@ -545,9 +545,9 @@ foreach {m cfg} $modes {
     set gm [expr {2.0 * $di / ($vy_m - $vy_p)}]
     set a1 [expr {($vy_m - $vy_p) / ($e_p - $e_m)}]
     if {!($gm > 0) || !($a1 > 0)} { fail "$m: no gain at rest (gm $gm S, A1 $a1)" }
-    # static nonlinearity per direction at +-iref
-    set iref [dict get $cfg iref]
-    if {$iref >= $isrc || $iref >= $isnk} { fail "$m: a current limit lies below [expr {1e3 * $iref}] mA" }
+    # static nonlinearity per direction at +-iref, or at 90 % of a current limit that lies below it
+    # (a stage too weak for iref still gets its model: the limit is the figure that shows it)
+    set iref [expr {min([dict get $cfg iref], 0.9 * $isrc, 0.9 * $isnk)}]
     set nl_src_e [expr {-[lininterp $byi 1 2 $iref]}]
     set nl_snk_e [expr {-[lininterp $byi 1 2 [expr {-$iref}]]}]
     set nl_src_y [lininterp $byi 1 0 $iref]
@@ -621,6 +621,7 @@ foreach {m cfg} $modes {
         sink_limit_${m}_ma [expr {$isnk * 1e3}] \
         vos_${m}_uv [expr {[dict get $figs vos_v] * 1e6}] \
         en_${m}_nv [expr {[dict get $figs en_vrthz] * 1e9}] \
+        nl_at_${m}_ma [expr {$iref * 1e3}] \
         nl_src_${m}_mv [expr {$nl_src_e * 1e3}] \
         nl_snk_${m}_mv [expr {$nl_snk_e * 1e3}] \
         y_src_${m}_mv [expr {$nl_src_y * 1e3}] \

@@ -11,7 +11,7 @@ It is the follower (INN tied to OUT) driving a load RL parallel CL returned to 0
 parameters `RL`, `CL`). MODE x or z counts as low power, as the pin's weak pull-down makes it. Its
 parameters are fitted, corner by corner, to block simulations of the extracted core by the model
 bench, `model/model_bench.tcl`, a command bench of signoff that then simulates the model and the
-transistors side by side (rows `model_settle` and, proposed, `thd_model`).
+transistors side by side (the locked row `model_settle` and the project's row `thd_model`).
 
 ## Equations
 
@@ -177,7 +177,8 @@ At 80 mV the long record gives -57.32 dB against -57.36 dB from the five noisele
 model bench; the transistors gave -56.05 dB there (model bench, tt).
 
 Command: `make thd-long -j5` (five amplitudes side by side, 10 min 14 s on eight cores), from
-`build/model/thd_long.csv`.
+`build/model/thd_long.csv`. Run L of doc/datasheet.md (`make -j5 plots` on commit 707fd44, the
+model's comments since edited) rebuilt the record and gave the same figures to the last digit shown.
 
 ## The settling measurement (`benches/settle.tcl`) and its tests
 
