@@ -7,11 +7,11 @@
 *   READY  1 once the applied mode has settled; 0 at once when MODE differs from the applied mode
 * In simulation the sequencer is its synthesisable RTL compiled by Icarus and run through ngspice's
 * d_cosim (model meiba_seq_cosim, rtl/meiba_seq_cosim.sv, built into build/cosim/meiba_seq.vvp by
-* `make cosim`); the deck that includes this file defines the three .models below' shared names:
+* `make cosim`). The three models that the instances below name come from
+* spice/meiba_seq_models.spice, which each deck including this file includes too:
 *   meiba_seq_cosim  d_cosim, simulation="ivlng", sim_args=[the .vvp]
 *   meiba_adc        adc_bridge: the sequencer's inputs, threshold at VDD/2
 *   meiba_dac        dac_bridge: its outputs, with the edges of the kit's sg13g2_buf_2 at a few fF
-* (spice/meiba_seq_models.spice holds them, included by each transient deck).
 .subckt meiba_buf VDD VSS IN OUT IREF MODE CLK RST_N READY
 xctl  VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST meiba_ctl
 xbok  VDD VSS IREF BFAST BIASOK meiba_biasok
