@@ -35,52 +35,8 @@ proc fail {msg} {
     exit 1
 }
 
-# A plain decimal number as ngspice writes it (no hex, no NaN, no Inf).
-proc is_number {s} {
-    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $s
-}
-
-# Read FILE; return {times values}.
-proc read_wave {path} {
-    if {[catch {open $path r} fh]} {
-        fail "cannot open $path: $fh"
-    }
-    if {[catch {read $fh} data]} {
-        close $fh
-        fail "cannot read $path: $data"
-    }
-    close $fh
-    set ts {}
-    set vs {}
-    set lineno 0
-    foreach line [split $data \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] in {# *}} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            fail "$path:$lineno: expected two numbers (time value), found \"$line\""
-        }
-        foreach f $fields {
-            if {![is_number $f]} {
-                fail "$path:$lineno: \"$f\" is not a number"
-            }
-            if {abs(double($f)) == Inf} {
-                fail "$path:$lineno: \"$f\" is out of range"
-            }
-        }
-        set t [expr {double([lindex $fields 0])}]
-        if {[llength $ts] > 0 && $t <= [lindex $ts end]} {
-            fail "$path:$lineno: time [format %.9g $t] does not increase"
-        }
-        lappend ts $t
-        lappend vs [expr {double([lindex $fields 1])}]
-    }
-    if {[llength $ts] < 3} {
-        fail "$path: [llength $ts] samples, at least 3 needed"
-    }
-    return [list $ts $vs]
-}
+# is_number and read_wave
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 # Value at time t by linear interpolation (t within the record).
 proc value_at {ts vs t} {
@@ -150,7 +106,7 @@ proc main {argv} {
     }
     set path [lindex $files 0]
 
-    lassign [read_wave $path] ts vs
+    lassign [read_wave $path 3 1] ts vs
     set tfirst [lindex $ts 0]
     set tlast [lindex $ts end]
     if {$t0 < $tfirst || $t0 >= $tlast} {

@@ -32,48 +32,8 @@ proc fail {msg} {
     exit 1
 }
 
-# A plain decimal number as ngspice writes it (no hex, no NaN, no Inf).
-proc is_number {s} {
-    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $s
-}
-
-# Read FILE; return {times values}.
-proc read_wave {path} {
-    if {[catch {open $path r} fh]} {
-        fail "cannot open $path: $fh"
-    }
-    if {[catch {read $fh} data]} {
-        close $fh
-        fail "cannot read $path: $data"
-    }
-    close $fh
-    set ts {}
-    set vs {}
-    set lineno 0
-    foreach line [split $data \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] in {# *}} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            fail "$path:$lineno: expected two numbers (time value), found \"$line\""
-        }
-        foreach f $fields {
-            if {![is_number $f]} {
-                fail "$path:$lineno: \"$f\" is not a number"
-            }
-            if {abs(double($f)) == Inf} {
-                fail "$path:$lineno: \"$f\" is out of range"
-            }
-        }
-        lappend ts [expr {double([lindex $fields 0])}]
-        lappend vs [expr {double([lindex $fields 1])}]
-    }
-    if {[llength $ts] < 16} {
-        fail "$path: [llength $ts] samples, at least 16 needed"
-    }
-    return [list $ts $vs]
-}
+# is_number and read_wave
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 # Check uniform sampling and a whole number of periods; return {dt periods}.
 proc check_record {path ts f0} {
@@ -165,7 +125,7 @@ proc main {argv} {
     }
     set path [lindex $files 0]
 
-    lassign [read_wave $path] ts vs
+    lassign [read_wave $path 16] ts vs
     lassign [check_record $path $ts $f0] dt periods
     set nyquist [expr {0.5 / $dt}]
     if {$kmax * $f0 >= $nyquist} {
