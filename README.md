@@ -46,7 +46,7 @@ once when MODE moves, at reset, and when IREF is lost (doc/datasheet.md, Mode ch
 | `layout/layout.mk`, `layout/plot_layout.py` | the layout's make rules (GDS, EXTBlock over the rppd, LVS netlist) and the script that generated `doc/layout.png` |
 | `layout/rules/own_rules.py` | the project's own measurement of two kit rules, LU.b and the wide-metal spacing, on the built layout |
 | `benches/*.sp` | plain ngspice decks, one per bench: loopgain, drive, iq, levels, noise, thd, offset, follow, rnoise, biasok |
-| `benches/thd.tcl`, `benches/settle.tcl` | the THD measurement (DFT over whole periods) and the 1 % settling measurement |
+| `benches/thd.tcl`, `benches/settle.tcl`, `benches/wave.tcl` | the THD measurement (DFT over whole periods), the 1 % settling measurement, and the waveform reader they share |
 | `signoff/meiba.toml` | kind models: every locked row (`meiba.limits.toml`, the lock's copy) and the project's rows, on the extracted core; the model, logic and flow command benches; four planted faults |
 | `signoff/meiba_core.toml` | kind analog: the drawn core's DRC, LVS, extraction, one UGF row and the layout fault |
 | `signoff/meiba_crossings.toml` | the crossing cases that CI keeps; `signoff/outside/crossings.toml` is the whole crossings run (`make crossings`, not in CI) |
