@@ -22,7 +22,6 @@
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set settle [file join $root benches settle.tcl]
 set cases  [file join $root tests cases settle]
-set tclsh  [info nameofexecutable]
 
 set tol 0.0005
 set std {-t0 1e-6 -step 0.15}
@@ -59,44 +58,7 @@ set table [list \
     bad_band        exp_rise.dat        [concat $std -band -1]    {error {*-band must be positive*}} \
 ]
 
-# Run settle.tcl; return {exit_code stdout stderr}.
-proc run_settle {args} {
-    global tclsh settle
-    set out [file tempfile outpath]
-    set err [file tempfile errpath]
-    close $out
-    close $err
-    set code 0
-    if {[catch {exec $tclsh $settle {*}$args > $outpath 2> $errpath} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            set code [lindex $ec 2]
-        } else {
-            set code "not run ($msg)"
-        }
-    }
-    set fh [open $outpath]; set stdout [read $fh]; close $fh
-    set fh [open $errpath]; set stderr [read $fh]; close $fh
-    file delete $outpath $errpath
-    return [list $code $stdout $stderr]
-}
-
-# Parse "name = number" lines; return a dict, or an error for any other line.
-proc parse_figures {text} {
-    set figs {}
-    foreach line [split [string trim $text] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                || ![string is double -strict $value] || $value != $value} {
-            error "unparsed output line \"$line\""
-        }
-        if {[dict exists $figs $name]} { error "$name printed twice" }
-        dict set figs $name $value
-    }
-    foreach name {settle_us final_v initial_v band_mv} {
-        if {![dict exists $figs $name]} { error "no $name in output" }
-    }
-    return $figs
-}
+source [file join $root tests harness.tcl]
 
 # Return "" if the run meets the expectation, else the reason it does not.
 proc judge {run expect} {
@@ -105,7 +67,7 @@ proc judge {run expect} {
     if {$kind eq "ok"} {
         if {$code ne "0"} { return "exit $code: [string trim $stderr]" }
         if {$stderr ne ""} { return "stderr not empty: [string trim $stderr]" }
-        if {[catch {parse_figures $stdout} figs]} { return $figs }
+        if {[catch {parse_figures $stdout {settle_us final_v initial_v band_mv}} figs]} { return $figs }
         foreach {name op value tol} $spec {
             if {$op ne "near"} { return "bad check \"$op\" in the test table" }
             set got [dict get $figs $name]
@@ -155,7 +117,7 @@ foreach {name file arglist expect} $table {
         report $name "case file $path not found"
         continue
     }
-    report $name [judge [run_settle {*}$arglist $path] $expect]
+    report $name [judge [run_script $settle {*}$arglist $path] $expect]
 }
 
 puts "$passed passed, $failed failed"

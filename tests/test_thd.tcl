@@ -9,7 +9,6 @@
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set thd    [file join $root benches thd.tcl]
 set cases  [file join $root tests cases thd]
-set tclsh  [info nameofexecutable]
 
 # Each case: name, file, extra arguments, expectation.
 # An expectation is either "ok" followed by {figure op value ...} checks,
@@ -40,44 +39,7 @@ set table {
                                    {error {*option -f0 needs a value*}}
 }
 
-# Run thd.tcl; return {exit_code stdout stderr}.
-proc run_thd {args} {
-    global tclsh thd
-    set out [file tempfile outpath]
-    set err [file tempfile errpath]
-    close $out
-    close $err
-    set code 0
-    if {[catch {exec $tclsh $thd {*}$args > $outpath 2> $errpath} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            set code [lindex $ec 2]
-        } else {
-            set code "not run ($msg)"
-        }
-    }
-    set fh [open $outpath]; set stdout [read $fh]; close $fh
-    set fh [open $errpath]; set stderr [read $fh]; close $fh
-    file delete $outpath $errpath
-    return [list $code $stdout $stderr]
-}
-
-# Parse "name = number" lines; return a dict, or an error for any other line.
-proc parse_figures {text} {
-    set figs {}
-    foreach line [split [string trim $text] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                || ![string is double -strict $value] || $value != $value} {
-            error "unparsed output line \"$line\""
-        }
-        if {[dict exists $figs $name]} { error "$name printed twice" }
-        dict set figs $name $value
-    }
-    foreach name {thd_db fund_mv h2_db h3_db} {
-        if {![dict exists $figs $name]} { error "no $name in output" }
-    }
-    return $figs
-}
+source [file join $root tests harness.tcl]
 
 # Return "" if the run meets the expectation, else the reason it does not.
 proc judge {run expect} {
@@ -86,7 +48,7 @@ proc judge {run expect} {
     if {$kind eq "ok"} {
         if {$code ne "0"} { return "exit $code: [string trim $stderr]" }
         if {$stderr ne ""} { return "stderr not empty: [string trim $stderr]" }
-        if {[catch {parse_figures $stdout} figs]} { return $figs }
+        if {[catch {parse_figures $stdout {thd_db fund_mv h2_db h3_db}} figs]} { return $figs }
         set rest $spec
         while {[llength $rest] > 0} {
             set name [lindex $rest 0]
@@ -157,7 +119,7 @@ foreach {name file extra expect} $table {
     } else {
         set args [list -f0 20000 {*}$extra $path]
     }
-    report $name [judge [run_thd {*}$args] $expect]
+    report $name [judge [run_script $thd {*}$args] $expect]
 }
 
 puts "$passed passed, $failed failed"
