@@ -16,7 +16,9 @@ vbf bfs 0 {mode*vdd}
 rbf bfs bf 1k
 vin ins 0 0.25
 rin ins in 50
-x1 vdd 0 in out out iref bf bf meiba_core
+* ENB and HOLD: the bias on (the supply) and the output released (VSS), as meiba_ctl and the sequencer
+* leave them once awake
+x1 vdd 0 in out out iref bf bf vdd 0 meiba_core
 rl out vl 1Meg
 vl vl 0 0.25
 xb vdd 0 iref bf bok meiba_biasok

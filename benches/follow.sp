@@ -58,7 +58,9 @@ rrst rsts rst_n 1k
 cready ready 0 20f
 vin ins 0 pwl(0 0.35 {tb+wo/2} 0.35 {tb+wo/2+tr} 0.15 {te} 0.15 {te+tr} 0.25 {te+tp} 0.25 {te+tp+tr} 0.35 {te+2*tp} 0.35 {te+2*tp+tr} 0.15 {te+3*tp} 0.15 {te+3*tp+tr} 0.25)
 rin ins in 50
-x1 vdd 0 in out iref mode clk rst_n ready meiba_buf
+* EN driven high from power-up through 1 kohm from the supply (a driver on VDD)
+ren vdd en 1k
+x1 vdd 0 in out iref mode clk rst_n ready en meiba_buf
 rl out vl {rload}
 vl vl 0 0.25
 cl out 0 300p

@@ -17,7 +17,9 @@ vcf cfs 0 {vdd*ternary_fcn(cfast < 0, mode, cfast)}
 rcf cfs cf 1k
 vin ins 0 {vin}
 rin ins inp 50
-x1 vdd 0 inp fb oa iref bf cf meiba_core
+* ENB and HOLD: the bias on (the supply) and the output released (VSS), as meiba_ctl and the sequencer
+* leave them once awake
+x1 vdd 0 inp fb oa iref bf cf vdd 0 meiba_core
 vi fb oa dc 0 ac 0
 ii 0 oa dc 0 ac 0
 rl fb vl {rload}

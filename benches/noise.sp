@@ -15,7 +15,9 @@ vcf cfs 0 {vdd}
 rcf cfs cf 1k
 vin ins 0 dc 0.25 ac 1
 rin ins in 50
-x1 vdd 0 in out out iref bf cf meiba_core
+* ENB and HOLD: the bias on (the supply) and the output released (VSS), as meiba_ctl and the sequencer
+* leave them once awake
+x1 vdd 0 in out out iref bf cf vdd 0 meiba_core
 rl out vl 1Meg
 vl vl 0 0.25
 cl out 0 300p

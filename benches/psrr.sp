@@ -19,7 +19,9 @@ ecf cfs 0 vdd 0 {mode}
 rcf cfs cf 1k
 vin ins 0 0.25
 rin ins inp 50
-x1 vdd 0 inp out out iref bf cf meiba_core
+* ENB and HOLD: the bias on (the supply) and the output released (VSS), as meiba_ctl and the sequencer
+* leave them once awake
+x1 vdd 0 inp out out iref bf cf vdd 0 meiba_core
 rl out vl 10k
 vl vl 0 0.25
 cl out 0 30p

@@ -21,7 +21,9 @@ rclk clks clk 1k
 vrst rsts 0 pwl(0 0 6u 0 6.001u {vdd})
 rrst rsts rst_n 1k
 cready ready 0 20f
-x1 vdd 0 in out iref mode clk rst_n ready meiba_buf
+* EN driven high from power-up through 1 kohm from the supply (a driver on VDD)
+ren vdd en 1k
+x1 vdd 0 in out iref mode clk rst_n ready en meiba_buf
 rl out vl 100
 vl vl 0 0.25
 .option reltol=1e-5 method=gear

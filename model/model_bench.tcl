@@ -361,7 +361,8 @@ vcf cfs 0 {vdd*$lvl}
 rcf cfs cf 1k
 vin ins 0 dc 0.25 ac 0 pwl(0 0.15 $t1 0.15 $t1e 0.35 $t2 0.35 $t2e 0.15 $t3 0.15)
 rin ins inp 50
-x1 vdd 0 inp fb oa iref bf cf meiba_core
+* ENB and HOLD: bias on, output released, as once awake
+x1 vdd 0 inp fb oa iref bf cf vdd 0 meiba_core
 vi fb oa dc 0 ac 0
 ii 0 oa dc 0 ac 0
 rl fb vl 1Meg
@@ -767,7 +768,8 @@ rbf bfs bf 1k
 vcf cfs 0 {vdd}
 rcf cfs cf 1k
 rin ins in 50
-x1 vdd 0 in out out iref bf cf meiba_core
+* ENB and HOLD: bias on, output released, as once awake
+x1 vdd 0 in out out iref bf cf vdd 0 meiba_core
 vl vl 0 0.25
 "
 set fh [open step_tran.sp w]

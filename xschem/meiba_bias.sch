@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {meiba_bias: bias distribution. IREF (5 uA from its own source) enters an NMOS diode; BFAST sets the
-diode area so that every mirror leg carries its fast or low-power current. Ports: VDD VSS IREF BFAST VBP VCP VCN.
+diode area so that every mirror leg carries its fast or low-power current. Ports: VDD VSS IREF BFAST VBP VCP VCN BFM ENB ENBN.
 The IREF node is also VBN, the gate line of the NMOS mirrors (the core wires it to meiba_aux).} -300 -780 0 0 0.3 0.3 {}
 T {local inverter: BFN = not BFAST, for the low-power diode
 switch; long L (4u) slows BFN's edge to tens of ns, so the
@@ -165,3 +165,52 @@ T {MSB: on BFM (BFAST with slow edges, from meiba_out), not BFAST, so that
 the input tail's PMOS diode grows 3x in step with the mirror's section cut
 (meiba_in) at a change into low power (doc/failures.md F11)} 560 -880 0 0 0.2 0.2 {}
 C {ipin.sym} 930 -430 0 0 {name=p8 lab=BFM}
+T {Shutdown (stage 4b): ENB = 1 bias on (EN through meiba_ctl, no clock). MEI1/MEI2 make
+ENBN locally (also for meiba_in's D switch). With ENB low MOFF pulls IREF's gate line to VSS:
+every NMOS mirror on it stops (ML1, ML2, MAT, MPD, meiba_biasok's branch); if IREF's source is
+still present its 5 uA goes to VSS (IREF is outside every current figure); absent, the line stays
+at VSS. MVBP takes VBP to VDD so that the input tail MT and the VCN stack are off, not just starved.
+MOFF 1u/0.13u: about 0.6 kohm, 3 mV at 5 uA. MVBP 1u/0.13u. Both minimum length: only leakage
+when off, and their junctions add a few fF to lines that carry tens of pF (IREF's pad) or none of the signal.} 1900 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -200 0 0 {name=MEI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1880 -200 1840 -200 {}
+C {lab_pin.sym} 1840 -200 0 0 {name=hgMEI1 lab=ENB}
+N 1920 -230 1920 -260 {}
+C {lab_pin.sym} 1920 -260 0 1 {name=htMEI1 lab=ENBN}
+N 1920 -170 1920 -140 {}
+C {lab_pin.sym} 1920 -140 0 1 {name=hbMEI1 lab=VSS}
+N 1920 -200 1960 -200 {}
+C {lab_pin.sym} 1960 -200 0 1 {name=hwMEI1 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -400 0 0 {name=MEI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1880 -400 1840 -400 {}
+C {lab_pin.sym} 1840 -400 0 0 {name=hgMEI2 lab=ENB}
+N 1920 -430 1920 -460 {}
+C {lab_pin.sym} 1920 -460 0 1 {name=htMEI2 lab=VDD}
+N 1920 -370 1920 -340 {}
+C {lab_pin.sym} 1920 -340 0 1 {name=hbMEI2 lab=ENBN}
+N 1920 -400 1960 -400 {}
+C {lab_pin.sym} 1960 -400 0 1 {name=hwMEI2 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2180 -200 2140 -200 {}
+C {lab_pin.sym} 2140 -200 0 0 {name=hgMOFF lab=ENBN}
+N 2220 -230 2220 -260 {}
+C {lab_pin.sym} 2220 -260 0 1 {name=htMOFF lab=IREF}
+N 2220 -170 2220 -140 {}
+C {lab_pin.sym} 2220 -140 0 1 {name=hbMOFF lab=VSS}
+N 2220 -200 2260 -200 {}
+C {lab_pin.sym} 2260 -200 0 1 {name=hwMOFF lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=MVBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2180 -400 2140 -400 {}
+C {lab_pin.sym} 2140 -400 0 0 {name=hgMVBP lab=ENB}
+N 2220 -430 2220 -460 {}
+C {lab_pin.sym} 2220 -460 0 1 {name=htMVBP lab=VDD}
+N 2220 -370 2220 -340 {}
+C {lab_pin.sym} 2220 -340 0 1 {name=hbMVBP lab=VBP}
+N 2220 -400 2260 -400 {}
+C {lab_pin.sym} 2260 -400 0 1 {name=hwMVBP lab=VDD}
+C {ipin.sym} 1700 0 0 0 {name=p9 lab=ENB}
+N 1700 0 1800 0 {}
+C {lab_pin.sym} 1800 0 0 1 {name=hl1 lab=ENB}
+C {opin.sym} 2000 50 0 0 {name=p10 lab=ENBN}
+N 1900 50 2000 50 {}
+C {lab_pin.sym} 1900 50 0 0 {name=hl2 lab=ENBN}

@@ -7,7 +7,7 @@ E {}
 T {meiba_in: first stage. PMOS pair M1 (INN, diode side D) / M2 (INP, drives Y) in their own n-well, tied to VDD
 (the body effect raises |Vtp| and with it the Y ceiling IN + |Vtp| that MON's sink swing needs),
 PMOS tail MT, NMOS mirror M3/M4 with cascodes MC3/MC4 (low-voltage form: M3's gate is D, the cascode's drain).
-Ports: VDD VSS INP INN VBP VCN BFAST D Y. Y is the Miller node and MON's gate; D equals Y at rest.} -560 -940 0 0 0.3 0.3 {}
+Ports: VDD VSS INP INN VBP VCN BFAST D Y HOLD. Y is the Miller node and MON's gate; D equals Y at rest.} -560 -940 0 0 0.3 0.3 {}
 T {MT: 11 fingers of MPBA (22u/1u ng11, 2u fingers as MPBA's): 27 uA fast, 0.25 uA low power (meiba_bias); wide for a small Vsd at 1.08 V, IN = 0.35 V} 420 -650 0 0 0.2 0.2 {}
 T {M1/M2: 80u/1.5u, 15 uA each near weak inversion (gm1 sets GBW = gm1/2 pi Cc, and the THD: the Y
 harmonics reach the input divided by gm1/(w Cc)); 120 um2 each for 1/f noise at 100 kHz; L 1.5u for ro} 1000 -500 0 0 0.2 0.2 {}
@@ -120,3 +120,23 @@ C {lab_pin.sym} 740 -135 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -60 0 0 {name=MS3 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 1 {name=MS4 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -60 0 1 {name=l48 lab=BFAST}
+T {Shutdown and wake (stage 4b). MYD (on HOLD): Y tied to D while the output is held. In shutdown
+both then ride on OUT (MYO in meiba_out), so that neither floats (review M2) and Cc holds no charge
+that the wake must move through a high-impedance OUT; at the wake, with the bias back, Y goes with
+D to the mirror's own level, so that at HOLD's fall the aux pair sees D - Y near 0 when X is
+released (U1). (D at VSS in shutdown instead: Y, joined to it at the bias's return, fell from OUT's
+level and kicked OUT down by 17 mV through Cc, 1 Mohm and 5 pF in low power, scratch, tt.)
+MYD 2u/0.13u: the tie carries the pair's imbalance, up to half the tail (15 uA) with a few mV;
+off, it adds a few fF of junction to D and Y.} 1300 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MYD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1580 -300 1540 -300 {}
+C {lab_pin.sym} 1540 -300 0 0 {name=hgMYD lab=HOLD}
+N 1620 -330 1620 -360 {}
+C {lab_pin.sym} 1620 -360 0 1 {name=htMYD lab=Y}
+N 1620 -270 1620 -240 {}
+C {lab_pin.sym} 1620 -240 0 1 {name=hbMYD lab=D}
+N 1620 -300 1660 -300 {}
+C {lab_pin.sym} 1660 -300 0 1 {name=hwMYD lab=VSS}
+C {ipin.sym} 1100 -40 0 0 {name=p11 lab=HOLD}
+N 1100 -40 1200 -40 {}
+C {lab_pin.sym} 1200 -40 0 1 {name=hl2 lab=HOLD}

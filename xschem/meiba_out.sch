@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {meiba_out: push-pull output. MOP (gate X) sources, MON (gate Y) sinks; BFM times the mirror sections of meiba_in. Ports: VDD VSS X Y OUT BFAST BFM.} -300 -680 0 0 0.3 0.3 {}
+T {meiba_out: push-pull output. MOP (gate X) sources, MON (gate Y) sinks; BFM times the mirror sections of meiba_in; HOLD holds both off. Ports: VDD VSS X OUT BFAST BFM VBN Y HOLD.} -300 -680 0 0 0.3 0.3 {}
 T {MOP: 104u/0.3u; its rest set-point is MOP:MA6 = 5.2 in W
 with MA6 in triode (the loop settles between it and MON's),
 1.1 mA with X pulled 0.2 V lower by the aux amplifier;
@@ -37,8 +37,6 @@ N 1080 10 1080 -40 {}
 N 1080 40 1080 70 {}
 N 1080 70 1080 140 {}
 N 880 10 880 -40 {}
-N 880 40 880 70 {}
-N 880 70 880 140 {}
 N 260 -260 420 -260 {}
 N 420 -260 660 -260 {}
 N 660 -260 1000 -260 {}
@@ -74,7 +72,7 @@ N -300 -220 -20 -220 {}
 C {iopin.sym} -300 -500 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 140 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 260 -400 0 0 {name=p3 lab=X}
-C {ipin.sym} 260 -260 0 0 {name=p4 lab=Y}
+C {lab_pin.sym} 260 -260 0 0 {name=hl0 lab=YM}
 C {iopin.sym} 1460 -40 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -300 -220 0 0 {name=p6 lab=BFAST}
 C {lab_wire.sym} 560 -110 0 0 {name=l15 lab=GB}
@@ -136,3 +134,116 @@ BFAST falls, so MONB's sink current falls while the low-power loop lifts X
 and MOP's current with it (doc/failures.md F11; MPD was 1u/0.13u on BFN,
 GB at VSS in a few ns: the jump into low power). MPS (on BFN) cuts MPD in
 fast mode, where GB is Y. GB ends at VSS in low power: MONB off} 200 240 0 0 0.2 0.2 {}
+T {Hold (stage 4b, HOLD = 1: shutdown, and the wake until the sequencer's count). MON's gate
+line YM (MONA, and MONB through MTN/MTP in fast mode) is Y through the gate MGN/MGP, cut
+while HOLD stands, and held at VSS by MYZ; MGZ holds GB at VSS (in low power MPD, on the cut
+IREF line, no longer does); MXH holds X at VDD. So MON and MOP conduct nothing and OUT is
+high-impedance, and MON stays off while X is held and Y rides on D at the wake (review X2).
+At HOLD's fall MGP joins YM to Y with MYD's tie opening (meiba_in), and MGN and MXH follow
+through the local inverter MHI1/MHI2: X is released last, with D - Y near 0 (U1).
+MGN/MGP 10u and 4u /0.13u as MTN/MTP: in series with them into MONB's 1 pF, the pair's
+tens of ohms keep that pole near 1 GHz; the junctions add about 15 fF to Y.
+MXH 2u/0.13u: holds X within about 10 mV of VDD against MA1's half of the aux tail
+(12 uA) while the bias is back and the hold stands. MYZ, MGZ 1u/0.13u: only discharge.} 2100 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=MHI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 -100 2040 -100 {}
+C {lab_pin.sym} 2040 -100 0 0 {name=hgMHI1 lab=HOLD}
+N 2120 -130 2120 -160 {}
+C {lab_pin.sym} 2120 -160 0 1 {name=htMHI1 lab=HOLDN}
+N 2120 -70 2120 -40 {}
+C {lab_pin.sym} 2120 -40 0 1 {name=hbMHI1 lab=VSS}
+N 2120 -100 2160 -100 {}
+C {lab_pin.sym} 2160 -100 0 1 {name=hwMHI1 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MHI2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2080 -300 2040 -300 {}
+C {lab_pin.sym} 2040 -300 0 0 {name=hgMHI2 lab=HOLD}
+N 2120 -330 2120 -360 {}
+C {lab_pin.sym} 2120 -360 0 1 {name=htMHI2 lab=VDD}
+N 2120 -270 2120 -240 {}
+C {lab_pin.sym} 2120 -240 0 1 {name=hbMHI2 lab=HOLDN}
+N 2120 -300 2160 -300 {}
+C {lab_pin.sym} 2160 -300 0 1 {name=hwMHI2 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MGN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2380 -100 2340 -100 {}
+C {lab_pin.sym} 2340 -100 0 0 {name=hgMGN lab=HOLDN}
+N 2420 -130 2420 -160 {}
+C {lab_pin.sym} 2420 -160 0 1 {name=htMGN lab=Y}
+N 2420 -70 2420 -40 {}
+C {lab_pin.sym} 2420 -40 0 1 {name=hbMGN lab=YM}
+N 2420 -100 2460 -100 {}
+C {lab_pin.sym} 2460 -100 0 1 {name=hwMGN lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MGP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2380 -300 2340 -300 {}
+C {lab_pin.sym} 2340 -300 0 0 {name=hgMGP lab=HOLD}
+N 2420 -330 2420 -360 {}
+C {lab_pin.sym} 2420 -360 0 1 {name=htMGP lab=Y}
+N 2420 -270 2420 -240 {}
+C {lab_pin.sym} 2420 -240 0 1 {name=hbMGP lab=YM}
+N 2420 -300 2460 -300 {}
+C {lab_pin.sym} 2460 -300 0 1 {name=hwMGP lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MYZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2680 -100 2640 -100 {}
+C {lab_pin.sym} 2640 -100 0 0 {name=hgMYZ lab=HOLD}
+N 2720 -130 2720 -160 {}
+C {lab_pin.sym} 2720 -160 0 1 {name=htMYZ lab=YM}
+N 2720 -70 2720 -40 {}
+C {lab_pin.sym} 2720 -40 0 1 {name=hbMYZ lab=VSS}
+N 2720 -100 2760 -100 {}
+C {lab_pin.sym} 2760 -100 0 1 {name=hwMYZ lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 0 {name=MGZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2980 -100 2940 -100 {}
+C {lab_pin.sym} 2940 -100 0 0 {name=hgMGZ lab=HOLD}
+N 3020 -130 3020 -160 {}
+C {lab_pin.sym} 3020 -160 0 1 {name=htMGZ lab=GB}
+N 3020 -70 3020 -40 {}
+C {lab_pin.sym} 3020 -40 0 1 {name=hbMGZ lab=VSS}
+N 3020 -100 3060 -100 {}
+C {lab_pin.sym} 3060 -100 0 1 {name=hwMGZ lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MXH l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2680 -300 2640 -300 {}
+C {lab_pin.sym} 2640 -300 0 0 {name=hgMXH lab=HOLDN}
+N 2720 -330 2720 -360 {}
+C {lab_pin.sym} 2720 -360 0 1 {name=htMXH lab=VDD}
+N 2720 -270 2720 -240 {}
+C {lab_pin.sym} 2720 -240 0 1 {name=hbMXH lab=X}
+N 2720 -300 2760 -300 {}
+C {lab_pin.sym} 2760 -300 0 1 {name=hwMXH lab=VDD}
+C {ipin.sym} 1900 100 0 0 {name=p4 lab=Y}
+N 1900 100 2000 100 {}
+C {lab_pin.sym} 2000 100 0 1 {name=hl3 lab=Y}
+C {ipin.sym} 1900 160 0 0 {name=p9 lab=HOLD}
+N 1900 160 2000 160 {}
+C {lab_pin.sym} 2000 160 0 1 {name=hl4 lab=HOLD}
+N 880 70 880 100 {}
+C {lab_pin.sym} 880 100 0 1 {name=hl5 lab=SM}
+N 880 40 920 40 {}
+C {lab_pin.sym} 920 40 0 1 {name=hl6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -100 0 0 {name=MSS l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3280 -100 3240 -100 {}
+C {lab_pin.sym} 3240 -100 0 0 {name=hgMSS lab=HOLDN}
+N 3320 -130 3320 -160 {}
+C {lab_pin.sym} 3320 -160 0 1 {name=htMSS lab=SM}
+N 3320 -70 3320 -40 {}
+C {lab_pin.sym} 3320 -40 0 1 {name=hbMSS lab=VSS}
+N 3320 -100 3360 -100 {}
+C {lab_pin.sym} 3360 -100 0 1 {name=hwMSS lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -400 0 0 {name=MYO l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3280 -400 3240 -400 {}
+C {lab_pin.sym} 3240 -400 0 0 {name=hgMYO lab=ENBN}
+N 3320 -430 3320 -460 {}
+C {lab_pin.sym} 3320 -460 0 1 {name=htMYO lab=Y}
+N 3320 -370 3320 -340 {}
+C {lab_pin.sym} 3320 -340 0 1 {name=hbMYO lab=OUT}
+N 3320 -400 3360 -400 {}
+C {lab_pin.sym} 3360 -400 0 1 {name=hwMYO lab=VSS}
+C {ipin.sym} 1900 220 0 0 {name=p10 lab=ENBN}
+N 1900 220 2000 220 {}
+C {lab_pin.sym} 2000 220 0 1 {name=hl7 lab=ENBN}
+T {MSS (on HOLDN): MONB's source switch, off while the output is held. MONB (190u/0.5u, the
+reverse short-channel Vt) leaks 127 nA at Vgs = 0 with OUT at 1.2 V (tt, the device alone), past
+the shutdown leak's 0.1 uA; with MSS off beneath it the stack leaks 3.4 nA (scratch op, tt).
+240u/0.13u in 24 fingers of 10u as MONB's: about 3 ohm on, 3 mV at the 1.1 mA sink, taken from
+the 90 mV between Y and its ceiling at the fast corner. MHI1/MHI2 2u/4u to drive its 0.4 pF.
+MYO (on ENBN): in shutdown Y rides on OUT, so that Cc holds no charge that the wake must move
+through a high-impedance OUT: at the wake Y goes from OUT's level to D's, not from VSS, and OUT
+is not kicked through Cc (1 Mohm with 5 pF in low power: 0.11 V with Y from VSS, scratch, tt).} 3200 100 0 0 0.2 0.2 {}
