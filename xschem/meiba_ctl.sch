@@ -6,8 +6,11 @@ S {}
 E {}
 T {meiba_ctl: the mode pins' buffers. MODE (its keeper holds a floating pin low: low power) is squared into
 MODEI for the sequencer (rtl/meiba_seq.sv); the sequencer's BSEQ and CSEQ are buffered into BFAST and CFAST
-(1 = fast), which drive the core's switch gates. Ports: VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST.
-Buffer level, outside the drawn core (a schematic): the wire-load estimates on MN, BN and CN stay.} -450 -1100 0 0 0.3 0.3 {}
+(1 = fast), which drive the core's switch gates. EN (1 on, 0 shutdown; its keeper holds a floating pin low:
+shutdown) is buffered at once, with no clock, into ENB (1 = bias on) for the core's bias-cut and hold switches
+and the sequencer's EN; CLKI = CLK AND ENB is the sequencer's clock, stopped low in shutdown.
+Ports: VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST EN CLK ENB CLKI.
+Buffer level, outside the drawn core (a schematic): the wire-load estimates on MN, BN, CN, EN1 and CKN stay.} -450 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -450 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -450 -100 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -450 -550 0 0 {name=p3 lab=MODE}
@@ -16,8 +19,12 @@ C {ipin.sym} 1220 -550 0 0 {name=p5 lab=CSEQ}
 C {opin.sym} 320 -550 0 0 {name=p6 lab=MODEI}
 C {opin.sym} 970 -550 0 0 {name=p7 lab=BFAST}
 C {opin.sym} 1620 -550 0 0 {name=p8 lab=CFAST}
-N -450 -900 1620 -900 {}
-N -450 -100 1620 -100 {}
+C {ipin.sym} 1750 -550 0 0 {name=p9 lab=EN}
+C {ipin.sym} 2650 -550 0 0 {name=p10 lab=CLK}
+C {opin.sym} 2520 -550 0 0 {name=p11 lab=ENB}
+C {opin.sym} 3220 -550 0 0 {name=p12 lab=CLKI}
+N -450 -900 3220 -900 {}
+N -450 -100 3220 -100 {}
 T {MK: keeper, NMOS 0.15u/10u from MODE to VSS,
 its gate on MN (high only while MODE reads low).
 MODE low: MK on (2.3 uA sat. at tt) holds it low,
@@ -26,11 +33,12 @@ mV to spare. MODE high: MN low, MK off, leakage
 only. A floating MODE starts low on its pad's
 capacitance while VDD ramps: the inverter reads
 it low, MN follows VDD and MK holds it.
-Simulated, schematic, tt / slow / fast (signoff
-sim signoff/meiba.toml pins, benches/pins.sp):
+Simulated, schematic, tt / slow / fast (bench
+benches/pins.sp; run: signoff sim signoff/meiba.toml
+pins at each corner, on stage 4b's sheet):
 MODE held high via 1 kohm: 0.033 / 0.0007 /
 1.7 nA from its source (the former pull-down,
-gate at VDD: 2319 nA at tt, same bench);
+gate at VDD: 2319 nA at tt, doc/failures.md F9);
 floating from power-up (2 pF, 1 Gohm to 0.25 V):
 0.19 / 0.06 / 1.4 mV at 100 us, MODEI low from
 the ramp's end; MODEI follows MODE driven via
@@ -132,3 +140,111 @@ N 1520 -450 1550 -450 {}
 N 1550 -450 1550 -100 {}
 N 1480 -650 1480 -450 {}
 N 1520 -550 1620 -550 {}
+T {MKE: EN's keeper, as MODE's MK: NMOS 0.15u/10u
+from EN to VSS, its gate on EN1 (high only while
+EN reads low). EN low: MKE holds it low (shutdown),
+overridden by a driver through 1 kohm. EN high:
+EN1 low, MKE off, leakage only. A pin floating from
+power-up reads low: the buffer stays shut down.
+A pin driven high, then left floating, is not
+pulled down by MKE (off while EN reads high):
+its level follows the pin's own leakage.
+Simulated as MODE's, same bench and runs,
+tt / slow / fast: EN held high via 1 kohm: 0.033
+/ 0.0007 / 1.7 nA from its source; floating from
+power-up: 0.19 / 0.06 / 1.4 mV at 100 us, ENB and
+CLKI low from the ramp's end while CLK runs;
+ENB follows EN driven via 1 kohm in 2.6 / 3.5 /
+2.2 ns.} 1760 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -350 0 1 {name=MKE l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 -380 2120 -550 {}
+N 2120 -320 2120 -100 {}
+N 2120 -350 2090 -350 {}
+N 2090 -350 2090 -100 {}
+N 2160 -350 2160 -200 {}
+N 2160 -200 2280 -200 {}
+N 2280 -200 2280 -550 {}
+N 1750 -550 2180 -550 {}
+T {EN's inverters: minimum, then
+2x for ENB's ~35 fF: the core's
+bias-cut and hold switch gates
+(~20 fF), 10 fF of wire, the
+sequencer's EN and the NAND.
+ENB's edges (10-90 %): 0.42 /
+0.58 / 0.33 ns (same runs)} 2140 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -650 0 0 {name=MPE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -450 0 0 {name=MNE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2220 -680 2220 -900 {}
+N 2220 -620 2220 -480 {}
+N 2220 -420 2220 -100 {}
+N 2220 -650 2250 -650 {}
+N 2250 -650 2250 -900 {}
+N 2220 -450 2250 -450 {}
+N 2250 -450 2250 -100 {}
+N 2180 -650 2180 -450 {}
+N 2220 -550 2380 -550 {}
+C {lab_wire.sym} 2340 -550 0 0 {name=l5 sig_type=std_logic lab=EN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -650 0 0 {name=MPE2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -450 0 0 {name=MNE2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2420 -680 2420 -900 {}
+N 2420 -620 2420 -480 {}
+N 2420 -420 2420 -100 {}
+N 2420 -650 2450 -650 {}
+N 2450 -650 2450 -900 {}
+N 2420 -450 2450 -450 {}
+N 2450 -450 2450 -100 {}
+N 2380 -650 2380 -450 {}
+N 2420 -550 2520 -550 {}
+T {CW4-5: estimated wire
+loads, 5 fF each} 2330 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2310 -350 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+N 2310 -380 2310 -550 {}
+N 2310 -320 2310 -100 {}
+T {CLKI = CLK AND ENB: NAND2 (series NMOS 2x,
+so its pull-down matches a minimum inverter;
+CLK's device next to the output, ENB's at VSS),
+then a minimum inverter into the sequencer's
+clock input (~10 fF). ENB low: CKN held high,
+CLKI low; CLK sees only its two gates.
+EN high: CLKI follows CLK in 0.35 / 0.55 /
+0.24 ns, tt / slow / fast (same runs).} 2620 -1080 0 0 0.2 0.2 {}
+N 2480 -750 2480 -550 {}
+N 2480 -550 2480 -300 {}
+N 2480 -300 2780 -300 {}
+N 2480 -750 2930 -750 {}
+N 2930 -750 2930 -650 {}
+N 2650 -550 2780 -550 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -650 0 0 {name=MPG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -650 0 0 {name=MPG2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=MNG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MNG2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2780 -650 2780 -450 {}
+N 2820 -680 2820 -900 {}
+N 2820 -650 2850 -650 {}
+N 2850 -650 2850 -900 {}
+N 2970 -680 2970 -900 {}
+N 2970 -650 3000 -650 {}
+N 3000 -650 3000 -900 {}
+N 2820 -620 2820 -480 {}
+N 2970 -620 2970 -550 {}
+N 2820 -420 2820 -330 {}
+N 2820 -270 2820 -100 {}
+N 2820 -450 2850 -450 {}
+N 2850 -450 2850 -100 {}
+N 2820 -300 2850 -300 {}
+N 2820 -550 3080 -550 {}
+C {lab_wire.sym} 3040 -550 0 0 {name=l6 sig_type=std_logic lab=CKN}
+C {sg13g2_pr/cap_cpara.sym} 3010 -350 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+N 3010 -380 3010 -550 {}
+N 3010 -320 3010 -100 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -650 0 0 {name=MPG3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=MNG3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3120 -680 3120 -900 {}
+N 3120 -620 3120 -480 {}
+N 3120 -420 3120 -100 {}
+N 3120 -650 3150 -650 {}
+N 3150 -650 3150 -900 {}
+N 3120 -450 3150 -450 {}
+N 3150 -450 3150 -100 {}
+N 3080 -650 3080 -450 {}
+N 3120 -550 3220 -550 {}
