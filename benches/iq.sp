@@ -5,8 +5,8 @@
 * over the kit's standard-cell SPICE (build/seqtl/meiba_seq.spice, `make seqtl`), clocked at 1 MHz;
 * d_cosim, which the other benches use, draws no supply current.
 * What it counts: all that VDD and the pins' sources deliver, averaged over periods 3 and 4 of CLK (2 to
-* 4 us, whole periods): VDD, MODE (meiba_ctl's pull-down draws from it when MODE is high), CLK, RST_N
-* and IN. IREF comes from its own source and is excluded (the bench reference); so is the load's return.
+* 4 us, whole periods): VDD, MODE and EN (meiba_ctl's keepers draw only leakage from a pin held
+* high), CLK, RST_N and IN. IREF comes from its own source and is excluded (the bench reference); so is the load's return.
 * Why the states come from .ic: reaching READY through the sequencer's settling count (240 clocks into
 * low power) at transistor level takes far too long. build/seqtl/meiba_seq_ic.spice sets every flop's
 * storage node of xlp.xseq and xfast.xseq to its register's value in that mode's steady state, as an
@@ -18,11 +18,11 @@
 * so, reaches 3.7 mV in low power at tt; nominal runs sit within 0.3 mV), OUT's mean moves by under
 * 0.05 mV and VDD's current by under 0.2 % from period 3 to period 4 (a failed operating point
 * silently becomes a transient one: the transient shows it).
-* Sources: CLK 1 MHz from 1 kohm with 1 ns edges, MODE and RST_N (high) from 1 kohm, IREF 5 uA with
+* Sources: CLK 1 MHz from 1 kohm with 1 ns edges, MODE, EN and RST_N (high) from 1 kohm, IREF 5 uA with
 * 10 pF (the bench reference's pad and trace), IN = 0.25 V through 50 ohm, load 1 Mohm to 0.25 V and
 * 30 pF, READY loaded with 20 fF (the next stage's input).
 * Figures (uA): lp_ua, fast_ua, the totals (rows iq_lp, iq_fast, iq_fast_mismatch); each source's part
-* as lp_vdd_ua, lp_mode_ua, lp_clk_ua, lp_rst_ua, lp_in_ua and fast_*; the checks' figures
+* as lp_vdd_ua, lp_mode_ua, lp_en_ua, lp_clk_ua, lp_rst_ua, lp_in_ua and fast_*; the checks' figures
 * lp_out_err_mv, lp_out_move_mv, lp_drift_pct and fast_*.
 .include $ROOT/spice/meiba_core.spice
 .include $ROOT/spice/meiba_buf.spice
@@ -41,7 +41,9 @@ rrstl rsts_l rstl 1k
 vinl ins_l 0 0.25
 rinl ins_l inl 50
 creadyl readyl 0 20f
-xlp vddl 0 inl outl irefl model clkl rstl readyl meiba_buf
+venl ens_l 0 {vdd}
+renl ens_l enl 1k
+xlp vddl 0 inl outl irefl model clkl rstl readyl enl meiba_buf
 rll outl vll 1Meg
 vll vll 0 0.25
 cll outl 0 30p
@@ -58,7 +60,9 @@ rrstf rsts_f rstf 1k
 vinf ins_f 0 0.25
 rinf ins_f inf 50
 creadyf readyf 0 20f
-xfast vddf 0 inf outf ireff modef clkf rstf readyf meiba_buf
+venf ens_f 0 {vdd}
+renf ens_f enf 1k
+xfast vddf 0 inf outf ireff modef clkf rstf readyf enf meiba_buf
 rlf outf vlf 1Meg
 vlf vlf 0 0.25
 clf outf 0 30p
@@ -72,8 +76,8 @@ clf outf 0 30p
 * edge in one mismatch sample at slow (doc/failures.md F15).
 .option reltol=1e-4 method=gear rshunt=1e12 klu
 .control
-save i(vddl) i(vmodel) i(vclkl) i(vrstl) i(vinl) v(outl) v(inl) v(readyl) v(xlp.bfast) v(xlp.cfast)
-save i(vddf) i(vmodef) i(vclkf) i(vrstf) i(vinf) v(outf) v(inf) v(readyf) v(xfast.bfast) v(xfast.cfast)
+save i(vddl) i(vmodel) i(venl) i(vclkl) i(vrstl) i(vinl) v(outl) v(inl) v(readyl) v(xlp.bfast) v(xlp.cfast)
+save i(vddf) i(vmodef) i(venf) i(vclkf) i(vrstf) i(vinf) v(outf) v(inf) v(readyf) v(xfast.bfast) v(xfast.cfast)
 .include $ROOT/build/seqtl/meiba_seq_save.inc
 let npts = 0
 tran 1n 4u 0 50n
@@ -120,28 +124,32 @@ end
 * ---- the currents: each source's delivered current, uA
 let il_vdd = -i(vddl) * 1e6
 let il_mode = -i(vmodel) * 1e6
+let il_en = -i(venl) * 1e6
 let il_clk = -i(vclkl) * 1e6
 let il_rst = -i(vrstl) * 1e6
 let il_in = -i(vinl) * 1e6
-let il = il_vdd + il_mode + il_clk + il_rst + il_in
+let il = il_vdd + il_mode + il_en + il_clk + il_rst + il_in
 let if_vdd = -i(vddf) * 1e6
 let if_mode = -i(vmodef) * 1e6
+let if_en = -i(venf) * 1e6
 let if_clk = -i(vclkf) * 1e6
 let if_rst = -i(vrstf) * 1e6
 let if_in = -i(vinf) * 1e6
-let ifast = if_vdd + if_mode + if_clk + if_rst + if_in
+let ifast = if_vdd + if_mode + if_en + if_clk + if_rst + if_in
 let errl = abs(v(outl) - v(inl)) * 1000
 let errf = abs(v(outf) - v(inf)) * 1000
 * a failed meas keeps an old value: each starts from one that can't be a figure
 let m_lp = -1e30
 let m_lp_vdd = -1e30
 let m_lp_mode = -1e30
+let m_lp_en = -1e30
 let m_lp_clk = -1e30
 let m_lp_rst = -1e30
 let m_lp_in = -1e30
 let m_fast = -1e30
 let m_fast_vdd = -1e30
 let m_fast_mode = -1e30
+let m_fast_en = -1e30
 let m_fast_clk = -1e30
 let m_fast_rst = -1e30
 let m_fast_in = -1e30
@@ -158,12 +166,14 @@ let m_fast_o4 = -1e30
 meas tran m_lp avg il from=2u to=4u
 meas tran m_lp_vdd avg il_vdd from=2u to=4u
 meas tran m_lp_mode avg il_mode from=2u to=4u
+meas tran m_lp_en avg il_en from=2u to=4u
 meas tran m_lp_clk avg il_clk from=2u to=4u
 meas tran m_lp_rst avg il_rst from=2u to=4u
 meas tran m_lp_in avg il_in from=2u to=4u
 meas tran m_fast avg ifast from=2u to=4u
 meas tran m_fast_vdd avg if_vdd from=2u to=4u
 meas tran m_fast_mode avg if_mode from=2u to=4u
+meas tran m_fast_en avg if_en from=2u to=4u
 meas tran m_fast_clk avg if_clk from=2u to=4u
 meas tran m_fast_rst avg if_rst from=2u to=4u
 meas tran m_fast_in avg if_in from=2u to=4u
@@ -178,7 +188,7 @@ meas tran m_lp_o4 avg v(outl) from=3u to=4u
 meas tran m_fast_o3 avg v(outf) from=2u to=3u
 meas tran m_fast_o4 avg v(outf) from=3u to=4u
 let nbad = 0
-foreach v m_lp m_lp_vdd m_lp_mode m_lp_clk m_lp_rst m_lp_in m_fast m_fast_vdd m_fast_mode m_fast_clk m_fast_rst m_fast_in m_lp_p3 m_lp_p4 m_fast_p3 m_fast_p4 m_lp_err m_fast_err m_lp_o3 m_lp_o4 m_fast_o3 m_fast_o4
+foreach v m_lp m_lp_vdd m_lp_mode m_lp_en m_lp_clk m_lp_rst m_lp_in m_fast m_fast_vdd m_fast_mode m_fast_en m_fast_clk m_fast_rst m_fast_in m_lp_p3 m_lp_p4 m_fast_p3 m_fast_p4 m_lp_err m_fast_err m_lp_o3 m_lp_o4 m_fast_o3 m_fast_o4
   if $v < -1e29
     echo "iq: error: $v was not measured"
     let nbad = nbad + 1
@@ -207,11 +217,13 @@ echo "lp_ua = $&m_lp"
 echo "fast_ua = $&m_fast"
 echo "lp_vdd_ua = $&m_lp_vdd"
 echo "lp_mode_ua = $&m_lp_mode"
+echo "lp_en_ua = $&m_lp_en"
 echo "lp_clk_ua = $&m_lp_clk"
 echo "lp_rst_ua = $&m_lp_rst"
 echo "lp_in_ua = $&m_lp_in"
 echo "fast_vdd_ua = $&m_fast_vdd"
 echo "fast_mode_ua = $&m_fast_mode"
+echo "fast_en_ua = $&m_fast_en"
 echo "fast_clk_ua = $&m_fast_clk"
 echo "fast_rst_ua = $&m_fast_rst"
 echo "fast_in_ua = $&m_fast_in"

@@ -169,8 +169,10 @@ T {Shutdown (stage 4b): ENB = 1 bias on (EN through meiba_ctl, no clock). MEI1/M
 ENBN locally (also for meiba_in's D switch). With ENB low MOFF pulls IREF's gate line to VSS:
 every NMOS mirror on it stops (ML1, ML2, MAT, MPD, meiba_biasok's branch); if IREF's source is
 still present its 5 uA goes to VSS (IREF is outside every current figure); absent, the line stays
-at VSS. MVBP takes VBP to VDD so that the input tail MT and the VCN stack are off, not just starved.
-MOFF 1u/0.13u: about 0.6 kohm, 3 mV at 5 uA. MVBP 1u/0.13u. Both minimum length: only leakage
+at VSS. MVBP takes VBP to VDD so that the input tail MT and the VCN stack are off, not just starved, and
+MVCN takes VCN to VSS: the cascodes MC3/MC4 off, so that D and Y, which ride on OUT in shutdown,
+draw nothing through the mirror (with VCN left to MDN's slow decay, 45 nA from OUT at 0.2 V, tt).
+MOFF 1u/0.13u: about 0.6 kohm, 3 mV at 5 uA. MVBP, MVCN 1u/0.13u. Both minimum length: only leakage
 when off, and their junctions add a few fF to lines that carry tens of pF (IREF's pad) or none of the signal.} 1900 -730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -200 0 0 {name=MEI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1880 -200 1840 -200 {}
@@ -214,3 +216,12 @@ C {lab_pin.sym} 1800 0 0 1 {name=hl1 lab=ENB}
 C {opin.sym} 2000 50 0 0 {name=p10 lab=ENBN}
 N 1900 50 2000 50 {}
 C {lab_pin.sym} 1900 50 0 0 {name=hl2 lab=ENBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=MVCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2480 -200 2440 -200 {}
+C {lab_pin.sym} 2440 -200 0 0 {name=hgMVCN lab=ENBN}
+N 2520 -230 2520 -260 {}
+C {lab_pin.sym} 2520 -260 0 1 {name=htMVCN lab=VCN}
+N 2520 -170 2520 -140 {}
+C {lab_pin.sym} 2520 -140 0 1 {name=hbMVCN lab=VSS}
+N 2520 -200 2560 -200 {}
+C {lab_pin.sym} 2560 -200 0 1 {name=hwMVCN lab=VSS}
