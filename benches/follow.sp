@@ -2,7 +2,9 @@
 * o is the other mode. VDD ramps up in 5 us with MODE at o; CLK (1 MHz) runs from power-up and RST_N
 * is released at 6 us. MODE (1 kohm source, 1 ns edges) then changes o -> m at ta with IN at 0.35 V,
 * m -> o at tb, IN moves to 0.15 V, o -> m at tc (second review, case 2). IREF is removed for 10 us at
-* td while READY is high (review T4). From te, IN (50 ohm, 100 ns edges) holds plateaus of tp each at
+* td while READY is high (review T4). At ts, once READY is back, EN (1 kohm, 1 ns edges) falls for 20 us
+* (shutdown) and rises again (the wake, stage 4b), with IN at 0.15 V; the plateaus after it show the
+* buffer working again. From te, IN (50 ohm, 100 ns edges) holds plateaus of tp each at
 * 0.25, 0.35, 0.15 and 0.25 V. Fast: tp = 20 us, 1 kohm + 300 pF to 0.25 V; low power: tp = 200 us,
 * 7 kohm + 300 pF. Windows: wf (40 us) after a change into fast, wl (300 us, READY comes 247.5 us after
 * MODE's edge in stage 4) after a change into low power.
@@ -16,6 +18,7 @@
 *   ready_margin  ready_us / chg_settle_us (the sequencer aims at 2 or more)
 *   iref_drop     1 if READY fell while IREF was missing, else 0
 *   iref_back_us  time from IREF's return to READY's rise
+*   wake_us       time from EN's rise at ts + 20 us to READY's rise
 *   settle_us     1% settling (within 1 mV, 1% of the 0.1 V step, of OUT's final value) after the last
 *                 plateau edge, 0.15 -> 0.25 V
 * `mode` comes from the row (no default here: the deck's timing follows it).
@@ -27,7 +30,9 @@
 .param tb = {ta + wm}
 .param tc = {tb + wo}
 .param td = {tc + wm}
-.param te = {td + 10u + wm}
+.param ts = {td + 10u + wm}
+.param wk = {ternary_fcn(mode > 0.5, 60u, 320u)}
+.param te = {ts + 20u + wk}
 .param tp = {ternary_fcn(mode > 0.5, 20u, 200u)}
 .param rload = {ternary_fcn(mode > 0.5, 1k, 7k)}
 .param tr = 100n
@@ -37,6 +42,7 @@
 .csparam tb = {tb}
 .csparam tc = {tc}
 .csparam td = {td}
+.csparam ts = {ts}
 .csparam te = {te}
 .csparam tp = {tp}
 .csparam vddh = {vdd/2}
@@ -58,8 +64,9 @@ rrst rsts rst_n 1k
 cready ready 0 20f
 vin ins 0 pwl(0 0.35 {tb+wo/2} 0.35 {tb+wo/2+tr} 0.15 {te} 0.15 {te+tr} 0.25 {te+tp} 0.25 {te+tp+tr} 0.35 {te+2*tp} 0.35 {te+2*tp+tr} 0.15 {te+3*tp} 0.15 {te+3*tp+tr} 0.25)
 rin ins in 50
-* EN driven high from power-up through 1 kohm from the supply (a driver on VDD)
-ren vdd en 1k
+* EN driven high from power-up through 1 kohm from a driver on VDD; low from ts for 20 us
+ven ens 0 pwl(0 0 5u {vdd} {ts} {vdd} {ts+1n} 0 {ts+20u} 0 {ts+20u+1n} {vdd})
+ren ens en 1k
 x1 vdd 0 in out iref mode clk rst_n ready en meiba_buf
 rl out vl {rload}
 vl vl 0 0.25
@@ -154,12 +161,28 @@ end
 echo "iref_drop = $&iref_drop"
 let tback = -1
 meas tran tback when v(ready)=$&vddh rise=1 td=$&tdr
-if tback < tdr or tback > te
+if tback < tdr or tback > ts
   echo "follow: error: READY did not rise again after IREF returned"
   quit 1
 end
 let iref_back_us = (tback - tdr)*1e6
 echo "iref_back_us = $&iref_back_us"
+* ---- shutdown and wake: READY falls at once at EN's fall and rises again within the window
+let tsd = ts + 100n
+meas tran rsd find v(ready) at=$&tsd
+if rsd > vddh
+  echo "follow: error: READY did not fall at EN's fall"
+  quit 1
+end
+let tsw = ts + 20u
+let twk = -1
+meas tran twk when v(ready)=$&vddh rise=1 td=$&tsw
+if twk < tsw or twk > te
+  echo "follow: error: READY did not rise after the wake"
+  quit 1
+end
+let wake_us = (twk - tsw)*1e6
+echo "wake_us = $&wake_us"
 * ---- settling after the last plateau edge
 let tedge = te + 3*tp
 meas tran vfin find v(out) at=$&t4
