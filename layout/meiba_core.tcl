@@ -4,23 +4,27 @@
 # writes build/layout/meiba_core.gds (layout.mk then adds EXTBlock over the rppd bodies).
 #
 # Plan (y up): three transistor rows under the capacitors.
-#   R1  meiba_bias (NMOS, and its PMOS in a small n-well island) | R1r, under MONB and GB's switch block:
-#       meiba_out's long, narrow MB2 (in the island), MB1, MPS, MPD
-#   R2  meiba_in's NMOS mirror and cascodes | meiba_aux NMOS pair and tail | MONA, MONB | GB's switch block
+#   R1  meiba_bias (NMOS with the shutdown's MEI1, MOFF, MVCN, and its PMOS in a small n-well island with MEI2,
+#       MVBP) | R1r, under MONB and MSS: meiba_out's long, narrow MB2 (in the island), MB1, MPS, MPD
+#   R2  meiba_in's NMOS mirror and cascodes | MYD at the middle corridor's foot | meiba_aux NMOS pair and tail |
+#       MONA, MONB, MONB's source switch MSS, MYO
 #   R3  meiba_comp's switches, MT | input pair (own n-well, two rows ABBA / BAAB) | MA6, MA5, MOP;
 #       R3c above the switches: meiba_comp's MK1/MK2 and MKI1/MKI2
+#   R3r right of CBAT, above MONB and MSS: GB's switch block (MTN/MTP, MI1/MI2) with the hold switches (MGN/MGP,
+#       MYZ, MGZ, MHI1/MHI2, and MXH beside CBAT's X plate)
 #   above: Rc_LP (rppd) under Cc and Cc_LP (cap_cmim), Y on their top plates; CBAT beside MOP, Rc beside OUT.
 # Wiring: each diffusion column and gate strap climbs on Metal4 (via2 + via3 on the column) to its net's Metal5
 # track over the row; rows meet through Metal4 jumpers in three corridors (left: bias lines and rails, middle:
-# D, Y, X, right: OUT). Metal1 and Metal2 stay inside the devices; Metal3 carries the gate straps and via pads.
+# D, Y, X, right: OUT) and at the rows' right end (R1, R1r, R2 and R3r). Metal1 and Metal2 stay inside the
+# devices; Metal3 carries the gate straps and via pads.
 # Each device's W, L and fingers (total W, as in the schematic) sit on its placement line.
 #
-# Current (1.1 mA static through MOP or MONB), by the kit's process specification (SG13G2_os_process_spec,
-# 2.15, maximum current densities, 11 years at 105 C): Metal2..5 2 mA/um (0.6 mA for 0.2-0.3 um lines),
-# Metal1 1 mA/um (0.36 mA under 0.36 um), 0.4 mA a via, 0.3 mA a contact. MOP's 4 drain columns carry
-# 0.28 mA each: a column of 4 cuts at each via level (1.6 mA) and a 0.3 um riser (0.6 mA); OUT, VDD (R3)
-# and VSS (R2) are 2 um Metal5 tracks (4 mA), OUT's jumper 2 um of Metal4 with a via4 array, and the ports
-# VDD, VSS and OUT sit on those tracks beside the output devices.
+# Current (1.1 mA static through MOP, or MONB and MSS), by the kit's process specification
+# (SG13G2_os_process_spec, 2.15, maximum current densities, 11 years at 105 C): Metal2..5 2 mA/um (0.6 mA for
+# 0.2-0.3 um lines), Metal1 1 mA/um (0.36 mA under 0.36 um), 0.4 mA a via, 0.3 mA a contact. MOP's 4 drain
+# columns carry 0.28 mA each: a column of 4 cuts at each via level (1.6 mA) and a 0.3 um riser (0.6 mA); OUT,
+# VDD (R3), VSS (R2) and SM (MONB's source, R2) are 2 um Metal5 tracks (4 mA), OUT's jumper 2 um of Metal4
+# with a via4 array, and the ports VDD, VSS and OUT sit on those tracks beside the output devices.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -213,9 +217,11 @@ proc odds {n}  { set l {}; for {set k 1} {$k <= $n} {incr k 2} { lappend l $k };
 # runs above VDD, between the rows: from MB1/MB2 at the row's right end to MSB here and, down from MS3/MS4's
 # bottom gate straps, to the mirror's section switches in R2. Row R1r: the row's right end (meiba_out's MB1, MB2,
 # MPS, MPD) has tracks of its own in the slots of BFNb, SB and PBB, whose tracks end before it (checked below).
+# The shutdown's ENB runs below VSS, from its port at the left corridor to MEI1, MEI2 and MVBP; ENBN above BFM,
+# from MEI1/MEI2 and MOFF, MVCN to the rows' right end, where it climbs to MYO in R2.
 set y1 9.0
-foreach {net y w} {VSS 3.2 1.0  IREF 4.2 0.3  BFAST 4.9 0.3  BFNb 5.6 0.3  SB 6.3 0.3  PBB 7.0 0.3
-                   VBP 7.7 0.3  VCN 8.4 0.3  VCP 9.1 0.3  VDD 10.4 1.0  BFM 11.6 0.3} { track R1 $net $y $w }
+foreach {net y w} {ENB 2.2 0.3  VSS 3.2 1.0  IREF 4.2 0.3  BFAST 4.9 0.3  BFNb 5.6 0.3  SB 6.3 0.3  PBB 7.0 0.3
+                   VBP 7.7 0.3  VCN 8.4 0.3  VCP 9.1 0.3  VDD 10.4 1.0  BFM 11.6 0.3  ENBN 12.3 0.3} { track R1 $net $y $w }
 foreach {net y w} {BFNo 5.6 0.3  GB 6.3 0.3  PDS 7.0 0.3} { track R1r $net $y $w }
 set x 10.0
 # IREF diode: MD0 always, MD1 (8 fingers) in parallel in fast mode through MS0 (bias ratio per mode)
@@ -238,6 +244,14 @@ widen xbias_MDN
 gate xbias_MDN 0 t R1 VCN [expr {$x+0.45}];      set x [expr {$x+1.2}]
 set x [mos xbias_MI1 nmos 0.5 4 1 $x $y1];       cols xbias_MI1 0 R1 VSS; cols xbias_MI1 1 R1 BFNb
 gate xbias_MI1 0 t R1 BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]
+# shutdown: MEI1 0.5/0.13 makes ENBN (with MEI2 in the island); on ENBN, MOFF 1/0.13 takes IREF's gate line and
+# MVCN 1/0.13 the cascodes' VCN to VSS
+set x [mos xbias_MEI1 nmos 0.5 0.13 1 $x $y1];   cols xbias_MEI1 0 R1 VSS; cols xbias_MEI1 1 R1 ENBN
+gate xbias_MEI1 0 t R1 ENB [expr {$x+0.45}];     set x [expr {$x+1.2}]
+set x [mos xbias_MOFF nmos 1 0.13 1 $x $y1];     cols xbias_MOFF 0 R1 VSS; cols xbias_MOFF 1 R1 IREF
+gate xbias_MOFF 0 t R1 ENBN [expr {$x+0.45}];    set x [expr {$x+1.2}]
+set x [mos xbias_MVCN nmos 1 0.13 1 $x $y1];     cols xbias_MVCN 0 R1 VSS; cols xbias_MVCN 1 R1 VCN
+gate xbias_MVCN 0 t R1 ENBN [expr {$x+0.45}];    set x [expr {$x+1.2}]
 set r1n $x
 tapstrip p 8.0 $r1n 1.5
 # PMOS island (own n-well, tied to VDD)
@@ -245,6 +259,11 @@ set x [expr {$x+1.5}]
 set w1 $x
 set x [mos xbias_MI2 pmos 1 4 1 $x $y1];         cols xbias_MI2 0 R1 VDD; cols xbias_MI2 1 R1 BFNb
 gate xbias_MI2 0 t R1 BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]
+# MEI2 1/0.13 (ENBN), MVBP 1/0.13 (gate ENB: VBP to VDD in shutdown)
+set x [mos xbias_MEI2 pmos 1 0.13 1 $x $y1];     cols xbias_MEI2 0 R1 VDD; cols xbias_MEI2 1 R1 ENBN
+gate xbias_MEI2 0 t R1 ENB [expr {$x+0.45}];     set x [expr {$x+1.2}]
+set x [mos xbias_MVBP pmos 1 0.13 1 $x $y1];     cols xbias_MVBP 0 R1 VDD; cols xbias_MVBP 1 R1 VBP
+gate xbias_MVBP 0 t R1 ENB [expr {$x+0.45}];     set x [expr {$x+1.2}]
 # VBP diode: MPBA 2/1 (one finger of MT) always; MPBB 4/1 ng2 (two more such fingers) beside it, its source
 # PBB joined to VDD by MSB in low power (BFM = 0, BFAST's slow copy): 1x in fast mode, 3x in low power
 set x [mos xbias_MPBA pmos 2 1 1 $x $y1];        cols xbias_MPBA 0 R1 VDD; cols xbias_MPBA 1 R1 VBP
@@ -260,10 +279,10 @@ set x [mos xbias_MPN pmos 8 1 4 $x $y1 conn_gates 1]; cols xbias_MPN 0 R1 VDD; c
 gate xbias_MPN 0 t R1 VBP [expr {$x+0.45}];      set x [expr {$x+1.2}]
 set x [mos xbias_MPC pmos 1 0.5 1 $x $y1];       cols xbias_MPC 0 R1 VDD; cols xbias_MPC 1 R1 VCP
 gate xbias_MPC 0 t R1 VCP [expr {$x+0.45}];      set x [expr {$x+1.2}]
-# Row R1r, the row's right end, under MONB and GB's switch block: meiba_out's long, narrow devices, for which the
-# end of R2 has no room. MB2 (PMOS 0.15/8) in the bias row's n-well, then MB1 (0.15/4.5), MPS (0.3/0.13) and MPD
-# (0.15/20, gate IREF) on a p-tap line of their own. BFM leaves on R1's track; GB and BFNo climb to R2's tracks
-# at the row's end (x xj). MPD is last: a change of its length (LPD) moves only the jumpers at xj.
+# Row R1r, the row's right end, under MONB and MSS: meiba_out's long, narrow devices, for which the end of R2 has
+# no room. MB2 (PMOS 0.15/8) in the bias row's n-well, then MB1 (0.15/4.5), MPS (0.3/0.13) and MPD (0.15/20,
+# gate IREF) on a p-tap line of their own. BFM leaves on R1's track; GB and BFNo climb to R2's and R3r's tracks
+# at the rows' right end (x xj). MPD is last: a change of its length (LPD) moves only the jumpers at xj.
 set x [mos xout_MB2 pmos 0.15 8 1 $x $y1 polycov 50]; cols xout_MB2 0 R1 VDD; cols xout_MB2 1 R1 BFM
 widen xout_MB2
 gate xout_MB2 0 t R1r BFNo [expr {$x+0.45}];     set x [expr {$x+1.2}]
@@ -296,7 +315,11 @@ set y2 23.6
 # D, Y and X (the nodes that set the phase margin) get 0.8 um gaps to their neighbours, the others 0.4 um.
 foreach {net y w} {VSS 18.5 2.0  IREF 20.0 0.3  BFAST 20.7 0.3  VCN 21.4 0.3  K3 22.1 0.3  K4 22.8 0.3
                    S3 23.5 0.3  S4 24.2 0.3  D 25.3 0.3  Y 26.4 0.3  X 27.5 0.3  AS 28.2 0.3  GB 28.9 0.3
-                   BFNo 29.6 0.3  VDD 30.4 0.6  OUT 32.0 2.0} { track R2 $net $y $w }
+                   VDD 30.4 0.6  OUT 32.0 2.0} { track R2 $net $y $w }
+# meiba_out's and the hold's nets in slots that the mirror's and aux's tracks leave free further right (checked
+# below): SM (MONB's source, 2 um for 1.1 mA) over MONB and MSS in the slots of VCN..S3, HOLD in S4's (from MYD
+# on), YM in D's, HOLDN in X's, ENBN in IREF's
+foreach {net y w} {ENBN 20.0 0.3  SM 22.45 2.0  HOLD 24.2 0.3  YM 25.3 0.3  HOLDN 27.5 0.3} { track R2 $net $y $w }
 set x 10.0
 # Mirror section B (M3B, M4B: 26/2 ng4 each) as four 2-finger units A B B A (13/2 ng2 each, drain in the
 # middle), dummies at both ends; one gate strap (D) over the four units.
@@ -339,6 +362,13 @@ foreach u {xin_MC3a xin_MC4a xin_MC4b} { strap $u 0 t [gatx $u 0] [gatx xin_MC3b
 gate xin_MC3b 0 t R2 VCN [expr {$x+0.45}];       set x [expr {$x+1.2}]
 # middle corridor: D, Y, X jumpers to R3, 1.2 um apart
 set xcm $x
+# MYD 2/0.13 (gate HOLD: Y tied to D while the output is held) at the corridor's foot, below the jumpers' ends:
+# its D column on the D jumper's x, its Y column between the D and Y jumpers, both rising to R2's tracks; its
+# gate strap at the bottom, its riser left of it down to HOLD's track (S4's slot, which S4 leaves at MS4)
+mos xin_MYD nmos 2 0.13 1 [expr {$xcm+0.15}] $y2
+if {abs([colx xin_MYD 0]-($xcm+0.3)) > 0.001} { error "R2: MYD's D column is off the D jumper" }
+cols xin_MYD 0 R2 D 1;                           cols xin_MYD 1 R2 Y 1
+gate xin_MYD 0 b R2 HOLD [expr {$xcm-0.3}]
 set x [expr {$x+4.0}]
 # Auxiliary pair MA1 (gate D, drain X) 80/0.5 ng8 and MA2 (gate Y, drain VDD) 82/0.5 ng8: 2-finger units
 # A B B A A B B A (MA1 20/0.5 ng2, MA2 20.5/0.5 ng2: its fingers 10.25 um against MA1's 10, so the units are
@@ -367,44 +397,27 @@ set x [expr {$x+1.2}]
 # aux tail MAT 20/2 ng2 on the IREF gate line (VBN)
 set x [mos xaux_MAT nmos 20 2 2 $x $y2 conn_gates 1]; cols xaux_MAT {0 2} R2 VSS; cols xaux_MAT 1 R2 AS
 gate xaux_MAT 0 t R2 IREF [expr {$x+0.45}];      set x [expr {$x+1.2}]
-# Output NMOS beside OUT: MONA 5.6/0.5 ng1 (always on Y), then MONB 190/0.5 ng19 with its gate GB on its right,
-# next to GB's switches
+# Output NMOS beside OUT: MONA 5.6/0.5 ng1 (always on MON's gate line YM), then MONB 190/0.5 ng19 with its gate
+# GB on its right, and its source switch MSS beside it
 set x [mos xout_MONA nmos 5.6 0.5 1 $x $y2];     cols xout_MONA 0 R2 VSS 0 1.6 0.3; cols xout_MONA 1 R2 OUT 0 1.6 0.3
-gate xout_MONA 0 t R2 Y [expr {$x+0.45}];        set x [expr {$x+1.2}]
-set x [mos xout_MONB nmos 190 0.5 19 $x $y2 conn_gates 1]; cols xout_MONB [evens 19] R2 VSS 0 1.6 0.3
+gate xout_MONA 0 t R2 YM [expr {$x+0.45}];       set x [expr {$x+1.2}]
+set x [mos xout_MONB nmos 190 0.5 19 $x $y2 conn_gates 1]; cols xout_MONB [evens 19] R2 SM 0 1.6 0.3
 cols xout_MONB [odds 19] R2 OUT 0 1.6 0.3
 gate xout_MONB 0 t R2 GB [expr {$x+0.45}];       set x [expr {$x+1.2}]
-# GB's switch block, from xsw to the row's end. Nothing lies right of it and only its own nets run over it
-# (GB, BFNo, and Y, BFAST, VSS, VDD), so its switches can be redrawn, or given a control port of their own,
-# without moving the rest of the core. Its NMOS sit on R2's p-tap strip, its PMOS in an n-well at the row's
-# end. GB and BFNo go on, right of the block, down to R1r (MPD, MPS, MB1, MB2 under it). Track slots free over
-# the block (row R2s: a new net's track there, its port labelled at the track's right end with `pinat NET R2s
-# r`): the y of R2's VCN, K3, K4, S3 and S4, whose tracks end at the middle corridor (checked below, before the
-# tracks are drawn).
-set xsw $x
-# MTN 10/0.13 and MTP 4/0.13 pass Y to GB in fast mode (MPD in R1r lets GB down in low power), MI1/MI2 make
-# BFNo
-set x [mos xout_MTN nmos 10 0.13 1 $x $y2];      cols xout_MTN 0 R2 GB; cols xout_MTN 1 R2 Y
-gate xout_MTN 0 t R2 BFAST [expr {$x+0.45}];     set x [expr {$x+1.2}]
-set x [mos xout_MI1 nmos 0.5 0.13 1 $x $y2];     cols xout_MI1 0 R2 VSS; cols xout_MI1 1 R2 BFNo
-gate xout_MI1 0 t R2 BFAST [expr {$x+0.45}];     set x [expr {$x+1.2}]
+# MSS 240/0.13 ng24 (10 um fingers, as MONB's; gate HOLDN): MONB's source switch. Its 1.1 mA is wired as MONB's
+# source was: MONB's 10 source columns and MSS's 12 drain columns on SM's 2 um track, MSS's 13 source columns on
+# VSS's (R2), each column a 1.6 um column of cuts with a 0.3 um riser (at most 0.11 mA a column).
+set x [mos xout_MSS nmos 240 0.13 24 $x $y2 conn_gates 1]; cols xout_MSS [evens 24] R2 VSS 0 1.6 0.3
+cols xout_MSS [odds 24] R2 SM 0 1.6 0.3
+gate xout_MSS 0 t R2 HOLDN [expr {$x+0.45}];     set x [expr {$x+1.2}]
+set xmss [D xout_MSS xl]
+# MYO 1/0.13 (gate ENBN: Y on OUT in shutdown), last in the row, where Y's and OUT's tracks reach
+set x [mos xout_MYO nmos 1 0.13 1 $x $y2];       cols xout_MYO 0 R2 Y 1; cols xout_MYO 1 R2 OUT 1
+gate xout_MYO 0 b R2 ENBN [expr {$x+0.45}];      set x [expr {$x+1.2}]
 set r2n $x
 tapstrip p 8.0 $r2n 17.0
 tie R2 VSS 9.2 17.0
-set x [expr {$x+1.5}]
-set w2 $x
-set x [mos xout_MTP pmos 4 0.13 1 $x $y2];       cols xout_MTP 0 R2 Y; cols xout_MTP 1 R2 GB
-gate xout_MTP 0 t R2 BFNo [expr {$x+0.45}];      set x [expr {$x+1.2}]
-set x [mos xout_MI2 pmos 1 0.13 1 $x $y2];       cols xout_MI2 0 R2 VDD; cols xout_MI2 1 R2 BFNo
-gate xout_MI2 0 t R2 BFAST [expr {$x+0.45}];     set x [expr {$x+1.2}]
-R nwell $w2 20.0 [expr {$x+0.5}] 28.6
-tapstrip n [expr {$w2+0.5}] $x 27.9
-tie R2 VDD [expr {$x-0.3}] 27.9
 set r2end $x
-# GB and BFNo down to R1r, right of the switch block and of MPD
-set xj [expr {max($r2end, $r1rend)+0.3}]
-jump GB $xj {R1r R2}
-jump BFNo [expr {$xj+0.7}] {R1r R2}
 
 # ================================================================ R3: comp switches, MT | input pair | MA6, MA5, MOP
 set y3a 39.5
@@ -638,10 +651,93 @@ R m6 [expr {$xy-1.0}] [expr {$yv-1.0}] [expr {$xy+1.0}] [expr {$ycap+3.0}]
 R m6 [expr {$xccr-1.2}] [expr {$ycap+30.0}] [expr {$xccl+1.6}] [expr {$ycap+34.0}]
 R m6 [expr {$xcb+$wcb/2.-0.4}] 45.0 [expr {$xcb+$wcb/2.+1.6}] [expr {$ycap+3.0}]
 
+# ================================================================ R3r: GB's switch block and the hold switches
+# Right of CBAT, above MONB and MSS, under Cc_LP: meiba_out's gate switches for MON and its hold. PMOS in an
+# n-well of their own: MXH first, beside CBAT, X on a short track from CBAT's bottom plate (X's own Metal5);
+# then MHI2, MI2, MTP, MGP. NMOS on a p-tap line of their own: MGN, MTN, MYZ, MGZ, MI1, MHI1. YM and Y climb from
+# R2 between the two halves, over MSS (whose risers stay below R2's YM and Y tracks), so that Y's track here is
+# only MGP to MGN; the other nets climb at the row's end with GB and BFNo from R1r and ENBN from R1.
+# Tracks 0.6 um clear of CBAT's plate (the wide-metal space beside a plate over 10 um) and 1 um above R2's OUT
+# track; Y and YM, the signal's nodes, keep 0.8 um gaps to their neighbours. Nothing lies right of the row's end
+# jumpers (9 um free up to Cc_LP's right edge), so the row can grow there without moving the rest.
+set y3r 45.0
+foreach {net y w} {VSS 34.4 0.6  VDD 35.3 0.6  BFAST 36.2 0.3  BFNo 36.9 0.3  GB 37.6 0.3  HOLD 38.3 0.3
+                   HOLDN 39.0 0.3  YM 40.1 0.3  Y 41.2 0.3  X 42.3 0.3} { track R3r $net $y $w }
+# CBAT's Metal5 plate ends 0.6 um beyond its 17 um MIM: xcb + wcb + 1.2
+set xpl [expr {$xcb+$wcb+1.2}]
+set w3r [expr {$xpl+0.6}]
+set x $w3r
+# MXH 2/0.13 (gate HOLDN: X at VDD while held); MHI2 4/0.13, with MHI1 the HOLD -> HOLDN inverter
+set x [mos xout_MXH pmos 2 0.13 1 $x $y3r];      cols xout_MXH 0 R3r X; cols xout_MXH 1 R3r VDD
+gate xout_MXH 0 t R3r HOLDN [expr {$x+0.45}];    set x [expr {$x+1.2}]
+reach R3r X [expr {$xpl-0.2}]
+set x [mos xout_MHI2 pmos 4 0.13 1 $x $y3r];     cols xout_MHI2 0 R3r VDD; cols xout_MHI2 1 R3r HOLDN
+gate xout_MHI2 0 t R3r HOLD [expr {$x+0.45}];    set x [expr {$x+1.2}]
+# MI2 1/0.13 (BFNo, with MI1); MTP 4/0.13 (gate BFNo) and MTN 10/0.13 (gate BFAST) pass YM to GB in fast mode
+# (MPD in R1r lets GB down in low power)
+set x [mos xout_MI2 pmos 1 0.13 1 $x $y3r];      cols xout_MI2 0 R3r VDD; cols xout_MI2 1 R3r BFNo
+gate xout_MI2 0 t R3r BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]
+set x [mos xout_MTP pmos 4 0.13 1 $x $y3r];      cols xout_MTP 0 R3r GB; cols xout_MTP 1 R3r YM
+gate xout_MTP 0 t R3r BFNo [expr {$x+0.45}];     set x [expr {$x+1.2}]
+# MGP 4/0.13 (gate HOLD) and MGN 10/0.13 (gate HOLDN): the gate that joins Y to MON's gate line YM
+set x [mos xout_MGP pmos 4 0.13 1 $x $y3r];      cols xout_MGP 0 R3r YM; cols xout_MGP 1 R3r Y
+gate xout_MGP 0 t R3r HOLD [expr {$x+0.45}];     set x [expr {$x+1.2}]
+R nwell $w3r [expr {$y3r-3.6}] [expr {$x+0.5}] [expr {$y3r+5.0}]
+tapstrip n [expr {$w3r+0.5}] $x [expr {$y3r+4.3}]
+tie R3r VDD [expr {$x-0.3}] [expr {$y3r+4.3}]
+# YM and Y up from R2 (R2's tracks reach them here), between the well and the NMOS
+set xym [expr {$x+0.4}]
+jump YM $xym {R2 R3r}
+jump Y [expr {$xym+0.7}] {R2 R3r}
+if {$xym-0.3 < $xmss || $xym+1.0 > [D xout_MSS xr]} { error "R3r: YM and Y climb outside MSS's span" }
+set x [expr {$x+2.0}]
+set xn3r $x
+set x [mos xout_MGN nmos 10 0.13 1 $x $y3r];     cols xout_MGN 0 R3r Y; cols xout_MGN 1 R3r YM
+gate xout_MGN 0 t R3r HOLDN [expr {$x+0.45}];    set x [expr {$x+1.2}]
+set x [mos xout_MTN nmos 10 0.13 1 $x $y3r];     cols xout_MTN 0 R3r YM; cols xout_MTN 1 R3r GB
+gate xout_MTN 0 t R3r BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]
+# MYZ 1/0.13 (YM to VSS) and MGZ 1/0.13 (GB to VSS), both on HOLD
+set x [mos xout_MYZ nmos 1 0.13 1 $x $y3r];      cols xout_MYZ 0 R3r YM; cols xout_MYZ 1 R3r VSS
+gate xout_MYZ 0 t R3r HOLD [expr {$x+0.45}];     set x [expr {$x+1.2}]
+set x [mos xout_MGZ nmos 1 0.13 1 $x $y3r];      cols xout_MGZ 0 R3r GB; cols xout_MGZ 1 R3r VSS
+gate xout_MGZ 0 t R3r HOLD [expr {$x+0.45}];     set x [expr {$x+1.2}]
+set x [mos xout_MI1 nmos 0.5 0.13 1 $x $y3r];    cols xout_MI1 0 R3r VSS; cols xout_MI1 1 R3r BFNo
+gate xout_MI1 0 t R3r BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]
+set x [mos xout_MHI1 nmos 2 0.13 1 $x $y3r];     cols xout_MHI1 0 R3r VSS; cols xout_MHI1 1 R3r HOLDN
+gate xout_MHI1 0 t R3r HOLD [expr {$x+0.45}];    set x [expr {$x+1.2}]
+tapstrip p [expr {$xn3r-0.3}] $x 37.6
+tie R3r VSS [expr {$x-0.3}] 37.6
+set r3rend $x
+
+# The row ends' jumpers, right of R1r, R2 and R3r: GB (MPD in R1r, MONB in R2, its switches in R3r), BFNo (made in
+# R3r, to R1r's MB1, MB2 and MPS), ENBN (made in R1, to MYO in R2), and R3r's other nets from R2. HOLD's port sits
+# at the end of its track here (R3r), and VSS's at the end of R2's, right of MSS and MYO.
+set xj [expr {max($r1rend, $r2end, $r3rend)+0.5}]
+foreach {net rows} {GB {R1r R2 R3r}  BFNo {R1r R3r}  ENBN {R1 R2}  VSS {R2 R3r}  VDD {R2 R3r}  BFAST {R2 R3r}
+                    HOLD {R2 R3r}  HOLDN {R2 R3r}} {
+    jump $net $xj $rows
+    set xj [expr {$xj+0.7}]
+}
+# ENB's port at the left end of its track (R1, below VSS), right of the left corridor's jumpers
+reach R1 ENB 6.6
+
 # ---------------------------------------------------------------- the tracks themselves (Metal5)
-# the slots over GB's switch block stay free: R2's VCN, K3, K4, S3 and S4 end left of it
-foreach n {VCN K3 K4 S3 S4} {
-    if {[lindex [dict get $used "R2,$n"] 1] + 1.0 > $xsw} { error "R2's $n track reaches GB's switch block" }
+# tracks of different nets closer than 0.24 um across (one slot shared, or neighbouring slots of two rows) keep
+# their drawn ends 1 um apart along it (R2's SM, HOLD, YM, HOLDN and ENBN reuse slots of tracks that end further
+# left)
+set keys [dict keys $used]
+foreach k1 $keys {
+    lassign [split $k1 ,] row1 net1
+    lassign [dict get $trk $row1 $net1] y1 w1
+    lassign [dict get $used $k1] a1 b1
+    foreach k2 $keys {
+        lassign [split $k2 ,] row2 net2
+        if {$net2 eq $net1 || [string compare $k1 $k2] >= 0} continue
+        lassign [dict get $trk $row2 $net2] y2 w2
+        if {abs($y2-$y1) - ($w1+$w2)/2. > 0.2399} continue
+        lassign [dict get $used $k2] a2 b2
+        if {$a2 < $b1+1.6 && $a1 < $b2+1.6} { error "$row1 $net1 and $row2 $net2 tracks meet" }
+    }
 }
 dict for {k r} $used {
     lassign [split $k ,] row net
@@ -667,16 +763,18 @@ pinat VDD R3 r
 pinat VSS R2 r
 pinat IREF R1 l
 pinat BFAST R1 l
+pinat ENB R1 l
+pinat HOLD R3r r
 pinat CFAST R3 l
 pinat INP R3 l
 pinat INN R3 r
 pinat OUT R3 r
 set i 1
-foreach p {VDD VSS INP INN OUT IREF BFAST CFAST} { port $p index $i; incr i }
+foreach p {VDD VSS INP INN OUT IREF BFAST CFAST ENB HOLD} { port $p index $i; incr i }
 
 select top cell
 puts "meiba_core bbox: [box values]"
-puts "corridors: xcm $xcm xo $xo xp0 $xp0 r2end $r2end r3end $r3end"
+puts "corridors: xcm $xcm xo $xo xp0 $xp0 r2end $r2end r3end $r3end r3rend $r3rend xj $xj"
 save meiba_core
 writeall force
 gds write meiba_core.gds
