@@ -371,3 +371,45 @@ Cause: the step control at reltol 1e-3 on a CLK edge through the routed clock tr
 itl4 = 100 did not help, reltol 1e-4 did.
 Fix: reltol 1e-4 in iq and seq_iq, as the project's other decks; and both decks now fail when the
 transient ends before its end time.
+
+## F16. The wake kicked a high-impedance OUT through Cc (stage 4b, wake_excursion)
+Seen: the first hold held Y and D at VSS in shutdown (review M2's first fix) and tied Y to D at the
+wake. With the bias back, Y rose with D from VSS to the mirror's level (0.20 V in low power) while OUT
+was still high-impedance: Cc (16.5 pF in low power, through Rc) carried the step onto OUT, 0.11 V at
+1 Mohm with 5 pF (scratch deck of the core with sources for ENB and HOLD, schematic, tt, low power:
+OUT 0.19 -> 0.30 V, the row's span ending at IN = 0.15 V).
+Cause: Cc's charge must change by Cc times Y's step; with OUT high-impedance only the load can carry
+it, and 5 pF against 16.5 pF takes three quarters of the step.
+Fix: in shutdown Y rides on OUT (MYO, on ENBN) and D with it through HOLD's tie (MYD), so that Cc holds
+no charge; at the wake Y moves only from OUT's level to D's. A second form that held D at VSS in
+shutdown and joined Y to it at the bias's return (MDZ, MYE) dropped Y from OUT's level to VSS first
+and kicked OUT down by 17 mV: dropped. What is left is 0.77 times the difference between OUT's
+shut-down level and D's rest level: 22-43 mV at 1 Mohm with 5 pF (scratch, schematic, the sequencer
+through d_cosim, slow and fast at 0 and 70 C), the row's largest cases.
+
+## F17. MONB leaked 0.13 uA from OUT in shutdown (off_leak)
+Seen: with its gate at VSS, MONB (190u/0.5u; L = 0.5u has the lower Vt of the reverse short-channel
+effect) let 127 nA into OUT held at 1.2 V (tt; the device alone, op), 4.6 uA at the fast corner,
+against off_leak's 0.1 uA at tt; with the core in shutdown 129 nA (scratch deck, schematic, tt).
+Cause: subthreshold leakage of 190 um of low-Vt width at Vgs = 0, raised by the drain's 1.2 V (DIBL).
+Fix: MSS, a source switch under MONB (240u/0.13u, 24 fingers of 10u as MONB's, gate HOLDN): off in
+shutdown, the stack leaks 3.4 nA at tt; on, about 3 ohm, 3 mV at the 1.1 mA sink, taken from the
+90 mV between Y and its ceiling at the fast corner. drive_sink at fast 1.075 mA after it (signoff sim
+drive, extracted + schematic, while stage 4b was built).
+
+## F18. D, riding on OUT in shutdown, leaked through the mirror (off_leak, the wake)
+Seen: with Y and D on OUT in shutdown, OUT at 1 Mohm sat at 0.205 V instead of 0.245 V (tt, low
+power), 45 nA leaking from OUT; at the wake OUT then relaxed toward the load's 0.25 V while held, and
+that drift counted as an excursion of 41 mV (scratch run of benches/wake.sp, schematic, tt, 1 Mohm
+with 5 pF, IN = 0.15 V).
+Cause: VCN, the cascodes' gate, left to its diode MDN's slow decay, still turned MC3/MC4 on, and D
+(the mirror's gate, on OUT) drew through MC3 and M3.
+Fix: MVCN (1u/0.13u, on ENBN) takes VCN to VSS in shutdown: 16.7 nA into OUT at 0.25 V and 34.9 nA at
+1.2 V (core alone, tt). Its cost: at the wake VCN comes back slower than the tail, and D overshoots its
+level by about 70 mV in low power before it settles, inside the hold (counted in F16's figures).
+
+## F19. The first redraw for stage 4b missed MVCN (LVS)
+Seen: LVS counted 40 NMOS in the layout against 41 in the leaves, VCN unmatched (signoff run
+signoff/meiba_core.toml --only drc,lvs,pex while stage 4b was drawn).
+Cause: the layout was drawn from a device list written before MVCN joined meiba_bias (F18).
+Fix: MVCN drawn beside MOFF on ENBN; LVS then matched.
