@@ -6,7 +6,7 @@
 *   CFAST 1 = fast compensation (Cc, Rc), 0 = low power (Cc + Cc_LP, Rc + Rc_LP)
 *   ENB   1 = bias on; 0 = shutdown: IREF's gate line at VSS (every NMOS mirror off), VBP at VDD, Y
 *         (and D through HOLD's tie) on OUT's level (meiba_bias makes ENBN for meiba_out)
-*   HOLD  1 = output devices held: X at VDD, MON's gate line YM and GB at VSS, MONB's source switch
+*   HOLD  1 = output devices held: X at VDD, MON's gate line YM and GB at VSS, MONB's drain switch
 *         off, Y tied to D. OUT high-impedance. At HOLD's fall Y rejoins MON's gates
 *         with the tie open, and X is released last (stage 4b: the wake in order, doc/datasheet.md)
 * Signal path: meiba_in drives Y (MON gate, Miller node); meiba_aux carries Y to X (MOP gate) with

@@ -392,10 +392,12 @@ Seen: with its gate at VSS, MONB (190u/0.5u; L = 0.5u has the lower Vt of the re
 effect) let 127 nA into OUT held at 1.2 V (tt; the device alone, op), 4.6 uA at the fast corner,
 against off_leak's 0.1 uA at tt; with the core in shutdown 129 nA (scratch deck, schematic, tt).
 Cause: subthreshold leakage of 190 um of low-Vt width at Vgs = 0, raised by the drain's 1.2 V (DIBL).
-Fix: MSS, a source switch under MONB (240u/0.13u, 24 fingers of 10u as MONB's, gate HOLDN): off in
-shutdown, the stack leaks 3.4 nA at tt; on, about 3 ohm, 3 mV at the 1.1 mA sink, taken from the
-90 mV between Y and its ceiling at the fast corner. drive_sink at fast 1.075 mA after it (signoff sim
-drive, extracted + schematic, while stage 4b was built).
+Fix: MSS, a switch in series with MONB (240u/0.13u, 24 fingers of 10u as MONB's, gate HOLDN): off in
+shutdown, the stack leaks 3.4 nA at tt; on, about 3 ohm, 3 mV at the 1.1 mA sink. First drawn under
+MONB's source, where it degenerated MONB's gm: THD at tt -56.08 dB extracted (run G: -56.39), -56.26
+on the schematic against -56.52 without it (scratch, tt, the sequencer through d_cosim). Moved above
+MONB's drain, where a saturated MONB does not feel it: -56.50 dB on the schematic, sink at fast
+1.075 mA (scratch).
 
 ## F18. D, riding on OUT in shutdown, leaked through the mirror (off_leak, the wake)
 Seen: with Y and D on OUT in shutdown, OUT at 1 Mohm sat at 0.205 V instead of 0.245 V (tt, low
