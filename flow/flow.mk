@@ -7,8 +7,9 @@ flow:
 	sh flow/run_flow.sh
 
 # The routed sequencer for ngspice (`make seqtl`, flow/seq_spice.sh): build/seqtl/meiba_seq.spice from
-# the flow's 6_final.odb (write_cdl over the kit's CDL), and the steady states from an Icarus run of
-# the RTL as .ic lines with the control lines that check them. The iq and seq_iq benches include them;
+# the flow's 6_final.odb (write_cdl over the kit's CDL), and the steady states (low power, fast and
+# shutdown) from an Icarus run of the RTL as .ic lines with the control lines that check them, one set
+# for the two running states and one for shutdown. The iq and seq_iq benches include them;
 # the flow runs first if its result is missing or older than its sources. The check lines are written
 # last: the target stands for all.
 SEQ_ODB := build/flow/results/ihp-sg13g2/meiba_seq/base/6_final.odb

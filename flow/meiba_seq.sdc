@@ -2,7 +2,8 @@
 # sign-off timing reads the routed design flat.
 current_design meiba_seq
 
-# CLK: 1 MHz, always on; its edge from the chip's clock buffer, 0.5 ns (units: ns, Liberty's).
+# CLK: 1 MHz, gated by EN in meiba_ctl before it reaches this block (held low in shutdown); its edge
+# from the chip's clock buffer and that gate, 0.5 ns (units: ns, Liberty's).
 # The uncertainty is split: a bare set_clock_uncertainty applies to hold as well as setup. Given so
 # (0.5 ns at both), it asked every flop-to-flop path for 0.5 ns of hold beyond the routed tree's own
 # skew, and the flow's repair (HOLD_SLACK_MARGIN 0.25 on top) met it with 58 sg13g2_dlygate4sd3_1
@@ -20,10 +21,11 @@ set_clock_uncertainty -setup 0.5 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 set_clock_transition 0.5 [get_clocks CLK]
 
-# a pin of the chip's digital section drives each input; each output drives a gate of the buffer's
-# switch logic (meiba_ctl's inverters) and its wiring, 20 fF (Liberty's unit: pF)
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {MODE BIASOK RST_N}]
-set_load 0.02 [get_ports {BFAST CFAST READY}]
+# a pin of the chip's digital section or one of the buffer's own leaves (meiba_ctl: MODEI and ENB;
+# meiba_biasok) drives each input; each output drives a gate of the buffer's switch logic
+# (meiba_ctl's inverters, the core's hold switches for HOLD) and its wiring, 20 fF (Liberty's unit: pF)
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {MODE BIASOK RST_N EN}]
+set_load 0.02 [get_ports {BFAST CFAST HOLD READY}]
 
 # MODE and BIASOK are asynchronous: each enters two flops on CLK (the synchroniser), so their paths
 # into a flop carry no clock relation; each is only held short, 10 ns from the pin to the first
@@ -40,5 +42,15 @@ set_max_delay 10.0 -to [get_ports READY]
 # arrival at a fifth of the period
 set_input_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports RST_N]
 
-# BFAST and CFAST go to the buffer's switches (meiba_ctl), given a fifth of the period
-set_output_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports {BFAST CFAST}]
+# EN (ENB from meiba_ctl) is an asynchronous input into the reset logic (reset = RST_N AND EN): its
+# fall resets every flop at once; its release can't be timed against CLK, since meiba_ctl starts the
+# clock with EN itself (CLK AND EN), so the first edge may come with the release or at any time after
+# it. In reset every flop's next value is its reset value, the synchronisers' first flops (m1, k1)
+# apart, so an edge anywhere within the release's spread moves nothing; the release is held short,
+# 10 ns from the pin to every flop's reset pin (and so to HOLD and READY through them), so that it is
+# over long before the clock's next edge
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports EN]
+
+# BFAST, CFAST and HOLD go to the buffer's switches (meiba_ctl; the core's hold switches), given a
+# fifth of the period
+set_output_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports {BFAST CFAST HOLD}]

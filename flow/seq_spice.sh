@@ -4,15 +4,20 @@
 #     sh flow/seq_spice.sh
 # Writes into build/seqtl (build products, not committed):
 #   meiba_seq.cdl        write_cdl of the flow's 6_final.odb over the kit's CDL (flow/seq_cdl.tcl, openroad)
-#   meiba_seq.spice      .subckt meiba_seq BFAST BIASOK CFAST CLK MODE READY RST_N VDD VSS, the kit's
-#                        cells from its sg13g2_stdcell.spice (flow/seq_spice.tcl)
+#   meiba_seq.spice      .subckt meiba_seq BFAST BIASOK CFAST CLK EN HOLD MODE READY RST_N VDD VSS,
+#                        the kit's cells from its sg13g2_stdcell.spice (flow/seq_spice.tcl)
 #   meiba_seq.flops      the sequential instances, each with its register and storage node
 #   state.log            tb/meiba_seq_state_tb.sv's run of rtl/meiba_seq.sv (Icarus): every register in
-#                        the low-power and the fast steady state
+#                        the low-power and the fast steady state and in shutdown (EN low)
 #   meiba_seq_ic.spice, meiba_seq_save.inc, meiba_seq_check.inc
-#                        those states as .ic on the routed flops of the instances xlp.xseq (low power)
-#                        and xfast.xseq (fast), and the control lines that save and check them
-#                        (flow/seq_states.tcl); benches/iq.sp names its two buffers so
+#                        the two running states as .ic on the routed flops of the instances xlp.xseq
+#                        (low power) and xfast.xseq (fast), and the control lines that save and check
+#                        them, counting into the vector seq_moved (flow/seq_states.tcl)
+#   meiba_seq_off_ic.spice, meiba_seq_off_save.inc, meiba_seq_off_check.inc
+#                        the shutdown state likewise on the instance xoff.xseq, counting into
+#                        seq_off_moved
+# benches/iq.sp and benches/seq_iq.sp name their instances so, and include the set of each state
+# they instantiate.
 # Exits non-zero if a tool, a file or the flow's result is missing, or any step finds anything
 # unexpected.
 set -eu
@@ -58,4 +63,6 @@ vvp -n "$OUT/state.vvp" >"$OUT/state.log" 2>&1 || rc=$?
 grep -q '^meiba_seq_state_tb: end$' "$OUT/state.log" && [ "$rc" -eq 0 ] \
   || { tail -n 20 "$OUT/state.log" >&2; fail "tb/meiba_seq_state_tb.sv did not reach its end (vvp exit $rc)"; }
 
-tclsh flow/seq_states.tcl "$OUT/meiba_seq.flops" "$OUT/state.log" "$OUT" lp=xlp.xseq fast=xfast.xseq
+# the shutdown set first: meiba_seq_check.inc, make's target, is written last
+tclsh flow/seq_states.tcl "$OUT/meiba_seq.flops" "$OUT/state.log" "$OUT/meiba_seq_off" seq_off_moved off=xoff.xseq
+tclsh flow/seq_states.tcl "$OUT/meiba_seq.flops" "$OUT/state.log" "$OUT/meiba_seq" seq_moved lp=xlp.xseq fast=xfast.xseq

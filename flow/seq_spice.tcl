@@ -20,7 +20,7 @@ lassign $argv cdl kit_cdl kit_spice kit_lib out_spice out_flops
 proc fail { msg } { puts stderr "seq_spice: $msg"; exit 1 }
 
 # the ports that spice/meiba_buf.spice and spice/meiba_seq_models.spice give the sequencer, in this order
-set want_ports {BFAST BIASOK CFAST CLK MODE READY RST_N VDD VSS}
+set want_ports {BFAST BIASOK CFAST CLK EN HOLD MODE READY RST_N VDD VSS}
 
 # The storage node of each sequential cell of the kit that the flow may use, read in the kit's
 # sg13g2_stdcell.spice. sg13g2_dfrbpq_1/_2: D enters inverted (Db), the master latch net6 is
