@@ -92,19 +92,26 @@ let iqmax = -1e30
 let lkmax = -1e30
 let bad = 0
 foreach k a b c
+  set nd = x$k
   let lo = vddh / 2
   let hi = vddh * 3 / 2
-  if vecmax(v(x{$k}.enb)) > lo | vecmax(v(x{$k}.clki)) > lo | vecmax(v(x{$k}.bfast)) > lo | vecmax(v(x{$k}.cfast)) > lo | vecmax(v(ready{$k})) > lo
+  let w_enb = v({$nd}.enb)
+  let w_clki = v({$nd}.clki)
+  let w_bf = v({$nd}.bfast)
+  let w_cf = v({$nd}.cfast)
+  let w_rdy = v(ready$k)
+  let w_hold = v({$nd}.hold)
+  if vecmax(w_enb) > lo | vecmax(w_clki) > lo | vecmax(w_bf) > lo | vecmax(w_cf) > lo | vecmax(w_rdy) > lo
     echo "off: error: copy $k: ENB, CLKI, BFAST, CFAST or READY left 0 in shutdown"
     let bad = bad + 1
   end
-  if vecmin(v(x{$k}.hold)) < hi
+  if vecmin(w_hold) < hi
     echo "off: error: copy $k: HOLD left VDD in shutdown"
     let bad = bad + 1
   end
-  let i_vdd = -i(vdd{$k}) * 1e9
-  let i_pins = -(i(vmod{$k}) + i(ven{$k}) + i(vclk{$k}) + i(vrst{$k}) + i(vin{$k})) * 1e9
-  let i_out = i(vout{$k}) * 1e9
+  let i_vdd = -i(vdd$k) * 1e9
+  let i_pins = -(i(vmod$k) + i(ven$k) + i(vclk$k) + i(vrst$k) + i(vin$k)) * 1e9
+  let i_out = -i(vout$k) * 1e9
   let m_vdd = -1e30
   let m_pins = -1e30
   let m_out = -1e30

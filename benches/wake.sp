@@ -27,6 +27,7 @@
 .csparam tend = {tend}
 .csparam vin = {vin}
 .csparam vddh = {vdd/2}
+.csparam modev = {mode}
 .include $ROOT/spice/meiba_core.spice
 .include $ROOT/spice/meiba_buf.spice
 .include $ROOT/spice/meiba_seq_models.spice
@@ -54,7 +55,12 @@ cl out 0 {cload}
 .option reltol=1e-4 method=gear
 .control
 save v(out) v(ready) v(x1.hold) v(en) v(x1.xcore.y) v(x1.xcore.x) v(x1.xcore.d)
+* the step limit: 50 ns into fast mode, 200 ns into low power (its loop is some 50 times slower; CLK's
+* edges set their own breakpoints)
 let tmax = 50n
+if modev < 0.5
+  let tmax = 200n
+end
 tran 10n $&tend 0 $&tmax
 * the waveforms for the datasheet's plot of the wake (doc/plots)
 wrdata wake_wave.dat v(out) v(en) v(x1.hold) v(ready) v(x1.xcore.y) v(x1.xcore.x) v(x1.xcore.d)
