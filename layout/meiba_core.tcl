@@ -7,7 +7,7 @@
 #   R1  meiba_bias (NMOS with the shutdown's MEI1, MOFF, MVCN, and its PMOS in a small n-well island with MEI2,
 #       MVBP) | R1r, under MONB and MSS: meiba_out's long, narrow MB2 (in the island), MB1, MPS, MPD
 #   R2  meiba_in's NMOS mirror and cascodes | MYD at the middle corridor's foot | meiba_aux NMOS pair and tail |
-#       MONA, MONB, MONB's source switch MSS, MYO
+#       MONA, MONB, MONB's drain switch MSS, MYO
 #   R3  meiba_comp's switches, MT | input pair (own n-well, two rows ABBA / BAAB) | MA6, MA5, MOP;
 #       R3c above the switches: meiba_comp's MK1/MK2 and MKI1/MKI2
 #   R3r right of CBAT, above MONB and MSS: GB's switch block (MTN/MTP, MI1/MI2) with the hold switches (MGN/MGP,
@@ -23,8 +23,8 @@
 # (SG13G2_os_process_spec, 2.15, maximum current densities, 11 years at 105 C): Metal2..5 2 mA/um (0.6 mA for
 # 0.2-0.3 um lines), Metal1 1 mA/um (0.36 mA under 0.36 um), 0.4 mA a via, 0.3 mA a contact. MOP's 4 drain
 # columns carry 0.28 mA each: a column of 4 cuts at each via level (1.6 mA) and a 0.3 um riser (0.6 mA); OUT,
-# VDD (R3), VSS (R2) and SM (MONB's source, R2) are 2 um Metal5 tracks (4 mA), OUT's jumper 2 um of Metal4
-# with a via4 array, and the ports VDD, VSS and OUT sit on those tracks beside the output devices.
+# VDD (R3), VSS (R2) and SM (MONB's drain, MSS's source, R2) are 2 um Metal5 tracks (4 mA), OUT's jumper 2 um
+# of Metal4 with a via4 array, and the ports VDD, VSS and OUT sit on those tracks beside the output devices.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -317,8 +317,8 @@ foreach {net y w} {VSS 18.5 2.0  IREF 20.0 0.3  BFAST 20.7 0.3  VCN 21.4 0.3  K3
                    S3 23.5 0.3  S4 24.2 0.3  D 25.3 0.3  Y 26.4 0.3  X 27.5 0.3  AS 28.2 0.3  GB 28.9 0.3
                    VDD 30.4 0.6  OUT 32.0 2.0} { track R2 $net $y $w }
 # meiba_out's and the hold's nets in slots that the mirror's and aux's tracks leave free further right (checked
-# below): SM (MONB's source, 2 um for 1.1 mA) over MONB and MSS in the slots of VCN..S3, HOLD in S4's (from MYD
-# on), YM in D's, HOLDN in X's, ENBN in IREF's
+# below): SM (MONB's drain and MSS's source, 2 um for 1.1 mA) over MONB and MSS in the slots of VCN..S3, HOLD
+# in S4's (from MYD on), YM in D's, HOLDN in X's, ENBN in IREF's
 foreach {net y w} {ENBN 20.0 0.3  SM 22.45 2.0  HOLD 24.2 0.3  YM 25.3 0.3  HOLDN 27.5 0.3} { track R2 $net $y $w }
 set x 10.0
 # Mirror section B (M3B, M4B: 26/2 ng4 each) as four 2-finger units A B B A (13/2 ng2 each, drain in the
@@ -398,19 +398,20 @@ set x [expr {$x+1.2}]
 set x [mos xaux_MAT nmos 20 2 2 $x $y2 conn_gates 1]; cols xaux_MAT {0 2} R2 VSS; cols xaux_MAT 1 R2 AS
 gate xaux_MAT 0 t R2 IREF [expr {$x+0.45}];      set x [expr {$x+1.2}]
 # Output NMOS beside OUT: MONA 5.6/0.5 ng1 (always on MON's gate line YM), then MONB 190/0.5 ng19 with its gate
-# GB on its right, and its source switch MSS beside it
+# GB on its right, and its drain switch MSS beside it
 set x [mos xout_MONA nmos 5.6 0.5 1 $x $y2];     cols xout_MONA 0 R2 VSS 0 1.6 0.3; cols xout_MONA 1 R2 OUT 0 1.6 0.3
 gate xout_MONA 0 t R2 YM [expr {$x+0.45}];       set x [expr {$x+1.2}]
-set x [mos xout_MONB nmos 190 0.5 19 $x $y2 conn_gates 1]; cols xout_MONB [evens 19] R2 SM 0 1.6 0.3
-cols xout_MONB [odds 19] R2 OUT 0 1.6 0.3
+set x [mos xout_MONB nmos 190 0.5 19 $x $y2 conn_gates 1]; cols xout_MONB [evens 19] R2 VSS 0 1.6 0.3
+cols xout_MONB [odds 19] R2 SM 0 1.6 0.3
 gate xout_MONB 0 t R2 GB [expr {$x+0.45}];       set x [expr {$x+1.2}]
-# MSS 240/0.13 ng24 (10 um fingers, as MONB's; gate HOLDN): MONB's source switch. Its 1.1 mA is wired as MONB's
-# source was: MONB's 10 source columns and MSS's 12 drain columns on SM's 2 um track, MSS's 13 source columns on
-# VSS's (R2), each column a 1.6 um column of cuts with a 0.3 um riser (at most 0.11 mA a column).
-set x [mos xout_MSS nmos 240 0.13 24 $x $y2 conn_gates 1]; cols xout_MSS [evens 24] R2 VSS 0 1.6 0.3
+# MSS 240/0.13 ng24 (10 um fingers, as MONB's; gate HOLDN): MONB's drain switch, between OUT and MONB's drain SM
+# (above the drain a saturated MONB does not feel its 3 ohm; under the source it degenerated MONB's gm). The
+# 1.1 mA sink is wired as MOP's current: MONB's 9 drain columns and MSS's 12 odd columns down to SM's 2 um track,
+# MONB's 10 source columns down to VSS's (R2), MSS's 13 even columns up to OUT's (R2), each column a 1.6 um
+# column of cuts with a 0.3 um riser (at most 0.12 mA a column).
+set x [mos xout_MSS nmos 240 0.13 24 $x $y2 conn_gates 1]; cols xout_MSS [evens 24] R2 OUT 0 1.6 0.3
 cols xout_MSS [odds 24] R2 SM 0 1.6 0.3
 gate xout_MSS 0 t R2 HOLDN [expr {$x+0.45}];     set x [expr {$x+1.2}]
-set xmss [D xout_MSS xl]
 # MYO 1/0.13 (gate ENBN: Y on OUT in shutdown), last in the row, where Y's and OUT's tracks reach
 set x [mos xout_MYO nmos 1 0.13 1 $x $y2];       cols xout_MYO 0 R2 Y 1; cols xout_MYO 1 R2 OUT 1
 gate xout_MYO 0 b R2 ENBN [expr {$x+0.45}];      set x [expr {$x+1.2}]
@@ -655,8 +656,9 @@ R m6 [expr {$xcb+$wcb/2.-0.4}] 45.0 [expr {$xcb+$wcb/2.+1.6}] [expr {$ycap+3.0}]
 # Right of CBAT, above MONB and MSS, under Cc_LP: meiba_out's gate switches for MON and its hold. PMOS in an
 # n-well of their own: MXH first, beside CBAT, X on a short track from CBAT's bottom plate (X's own Metal5);
 # then MHI2, MI2, MTP, MGP. NMOS on a p-tap line of their own: MGN, MTN, MYZ, MGZ, MI1, MHI1. YM and Y climb from
-# R2 between the two halves, over MSS (whose risers stay below R2's YM and Y tracks), so that Y's track here is
-# only MGP to MGN; the other nets climb at the row's end with GB and BFNo from R1r and ENBN from R1.
+# R2 between the two halves, over two of MSS's SM columns (whose risers go down; its OUT columns' risers, up to
+# R2's OUT track, pass 0.21 um either side of the jumpers), so that Y's track here is only MGP to MGN; the other
+# nets climb at the row's end with GB and BFNo from R1r and ENBN from R1.
 # Tracks 0.6 um clear of CBAT's plate (the wide-metal space beside a plate over 10 um) and 1 um above R2's OUT
 # track; Y and YM, the signal's nodes, keep 0.8 um gaps to their neighbours. Nothing lies right of the row's end
 # jumpers (9 um free up to Cc_LP's right edge), so the row can grow there without moving the rest.
@@ -685,14 +687,19 @@ gate xout_MGP 0 t R3r HOLD [expr {$x+0.45}];     set x [expr {$x+1.2}]
 R nwell $w3r [expr {$y3r-3.6}] [expr {$x+0.5}] [expr {$y3r+5.0}]
 tapstrip n [expr {$w3r+0.5}] $x [expr {$y3r+4.3}]
 tie R3r VDD [expr {$x-0.3}] [expr {$y3r+4.3}]
-# YM and Y up from R2 (R2's tracks reach them here), between the well and the NMOS
-set xym [expr {$x+0.4}]
+# YM and Y up from R2 (R2's tracks reach them here), between the well and the NMOS, each on the x of one of MSS's
+# SM columns below (its odd ones): YM on the first at or right of x + 0.4, Y on the next
+set k 1
+while {[colx xout_MSS $k] < $x+0.399} { incr k 2 }
+if {$k+2 > 23} { error "R3r: YM and Y climb outside MSS's SM columns" }
+set xym [colx xout_MSS $k]
+set xyy [colx xout_MSS [expr {$k+2}]]
 jump YM $xym {R2 R3r}
-jump Y [expr {$xym+0.7}] {R2 R3r}
-if {$xym-0.3 < $xmss || $xym+1.0 > [D xout_MSS xr]} { error "R3r: YM and Y climb outside MSS's span" }
+jump Y $xyy {R2 R3r}
 set x [expr {$x+2.0}]
 set xn3r $x
 set x [mos xout_MGN nmos 10 0.13 1 $x $y3r];     cols xout_MGN 0 R3r Y; cols xout_MGN 1 R3r YM
+if {[colx xout_MGN 0]-0.1 < $xyy+0.36} { error "R3r: Y's jumper comes within 0.21 um of MGN's first riser" }
 gate xout_MGN 0 t R3r HOLDN [expr {$x+0.45}];    set x [expr {$x+1.2}]
 set x [mos xout_MTN nmos 10 0.13 1 $x $y3r];     cols xout_MTN 0 R3r YM; cols xout_MTN 1 R3r GB
 gate xout_MTN 0 t R3r BFAST [expr {$x+0.45}];    set x [expr {$x+1.2}]

@@ -24,7 +24,8 @@ edges; Cc in series with Rc runs from OUT to Y.
  |ratio |  +-----------+     | MA6 under  |                       +------+  |
  |per   |--VCN (cascodes)    | MA5 (VCP)  |    meiba_comp: Cc + Rc from OUT to Y
  |mode  |--VCP-------------->+------------+    (Cc_LP and Rc_LP switched by CFAST)
- +------+ <- BFAST, CFAST <- meiba_ctl <- BSEQ, CSEQ <- rtl/meiba_seq.sv <- MODEI, BIASOK, CLK, RST_N
+ +------+ <- BFAST, CFAST <- meiba_ctl <- BSEQ, CSEQ <- rtl/meiba_seq.sv <- MODEI, BIASOK, CLKI, RST_N, ENB
+    ^ ENB (bias on), HOLD (output held) <- meiba_ctl (EN, CLK -> ENB, CLKI) and rtl/meiba_seq.sv (HOLD)
                                                            (READY out; BIASOK from meiba_biasok on IREF)
 ```
 
@@ -35,26 +36,35 @@ core (stage 4), BFM times the mirror's sections and the low-power tail to the bi
 gate is let down slowly into low power, and Cc_LP's plate is tied to OUT's level in the mixed state,
 so that the change into low power stays within 45 mV.
 
+Shutdown (stage 4b): EN low (a pin floating from power-up reads low through its keeper) cuts the
+core's bias at once through ENB (IREF's gate line to VSS, VBP to VDD, VCN to VSS), stops the
+sequencer's clock in meiba_ctl (CLKI) and resets the sequencer, which drops BFAST, CFAST and READY and
+raises HOLD at once: X at VDD, MON's gates at VSS with MONB's switch MSS open, Y and D riding on OUT,
+OUT high-impedance. At EN's rise the bias returns with HOLD high, Y tied to D; the sequencer moves
+BFAST and CFAST to the mode that MODE asks (CFAST first), clears HOLD a wake count after the
+synchronised BIASOK, so that X is released with D - Y near 0 and in the target mode, and raises READY
+a settling count later (doc/datasheet.md, Shutdown and wake).
+
 | file | what |
 |---|---|
 | `xschem/meiba_{bias,in,aux,out,comp}.sch` | the core's leaf cells, hand-written xschem schematics drawn with wires; each device's size has its reason beside it |
 | `xschem/meiba_ctl.sch`, `xschem/meiba_biasok.sch` | the mode pins' buffers with MODE's keeper (a floating MODE reads low), and the bias-present flag: leaves at the buffer level, outside the drawn core (schematics) |
-| `spice/meiba_core.spice` | the core (ports VDD VSS INP INN OUT IREF BFAST CFAST), hand-written |
-| `spice/meiba_buf.spice` | the buffer as delivered (VDD VSS IN OUT IREF MODE CLK RST_N READY): core, meiba_ctl, meiba_biasok and the sequencer as one subcircuit `meiba_seq` (the routed netlist's ports), hand-written |
+| `spice/meiba_core.spice` | the core (ports VDD VSS INP INN OUT IREF BFAST CFAST ENB HOLD), hand-written |
+| `spice/meiba_buf.spice` | the buffer as delivered (VDD VSS IN OUT IREF MODE CLK RST_N READY EN): core, meiba_ctl, meiba_biasok and the sequencer as one subcircuit `meiba_seq` (the routed netlist's ports), hand-written |
 | `spice/meiba_seq_models.spice` | `meiba_seq` as the RTL in d_cosim with its bridges, for every transistor bench but iq (hand-written; d_cosim draws no current) |
-| `rtl/meiba_seq.sv`, `rtl/meiba_seq_cosim.sv` | the mode sequencer (synthesisable SystemVerilog; all but its synchronisers clocked through the kit's clock gate sg13g2_lgcp_1) and its one-vector shell for d_cosim (`make cosim`) |
-| `tb/` | the sequencer's self-checking Icarus bench around the model, and its reset test (`make logic`); `meiba_seq_state_tb.sv`, which prints every register in the low-power and fast steady states (`make seqtl`) |
+| `rtl/meiba_seq.sv`, `rtl/meiba_seq_cosim.sv` | the mode sequencer (synthesisable SystemVerilog; EN and RST_N reset it; HOLD holds the core's output through the wake; all but its synchronisers clocked through the kit's clock gate sg13g2_lgcp_1) and its one-vector shell for d_cosim (`make cosim`) |
+| `tb/` | the sequencer's self-checking Icarus bench around the model, and its reset test (`make logic`), EN's cases among them and a count of every clock with BFAST 1 and CFAST 0; `meiba_seq_state_tb.sv`, which prints every register in the low-power, fast and shutdown steady states (`make seqtl`) |
 | `flow/` | one script around the kit's stock OpenROAD flow: the sequencer placed, routed and timed at slow and fast with a 5 % derate, its clock gate checked (`make flow`) |
-| `flow/seq_spice.sh`, `flow/seq_cdl.tcl`, `flow/seq_spice.tcl`, `flow/seq_states.tcl` | the routed sequencer for ngspice (`make seqtl`): write_cdl of the flow's result, `build/seqtl/meiba_seq.spice` over the kit's standard-cell SPICE, and the steady states as `.ic` on each flop with the control lines that save and check them (build products, not committed) |
+| `flow/seq_spice.sh`, `flow/seq_cdl.tcl`, `flow/seq_spice.tcl`, `flow/seq_states.tcl` | the routed sequencer for ngspice (`make seqtl`): write_cdl of the flow's result, `build/seqtl/meiba_seq.spice` over the kit's standard-cell SPICE, and the steady states (low power and fast; shutdown, `meiba_seq_off_*`) as `.ic` on each flop with the control lines that save and check them (build products, not committed) |
 | `model/` | the real-number model `meiba.sv`, its bench `model_bench.tcl` (block simulations of the extracted core, fit, comparison), its testbench, `update_defaults.py` (writes meiba.sv's default parameters and tables from the model bench's fit at tt), and `model.mk` (`make thd-long`, `make test-settle`) |
 | `layout/meiba_core.tcl` | the core drawn in Magic Tcl with the kit's device generators (hand-written; `make layout`) |
 | `layout/layout.mk`, `layout/plot_layout.py` | the layout's make rules (GDS, EXTBlock over the rppd, LVS netlist) and the script that generated `doc/layout.png` |
 | `layout/rules/own_rules.py` | the project's own measurement of two kit rules, LU.b and the wide-metal spacing, on the built layout |
-| `benches/*.sp` | plain ngspice decks, one per bench: loopgain, drive, iq, seq_iq, levels, noise, thd, offset, follow, rnoise, biasok, pins (MODE's pin and keeper, meiba_ctl alone: current when held high, level when floating from power-up, MODEI following a driver through 1 kohm), psrr (OUT against a tone on VDD, the core alone; its curve in psrr_curve.dat); iq and seq_iq take the sequencer at transistor level (`build/seqtl`) |
+| `benches/*.sp` | plain ngspice decks, one per bench: loopgain, drive, iq, seq_iq, levels, noise, thd, offset, follow, rnoise, biasok, pins (MODE's and EN's pins and keepers, meiba_ctl alone: current when held high, level when floating from power-up, MODEI and ENB following a driver through 1 kohm, CLKI following CLK with EN high and held low with EN low), off (the buffer in shutdown, OUT held at 0 V, 0.25 V and VDD: supply and OUT currents), wake (EN's rise to READY: OUT's excursion, READY's margin and error), psrr (OUT against a tone on VDD, the core alone; its curve in psrr_curve.dat); iq, seq_iq and off take the sequencer at transistor level (`build/seqtl`) |
 | `benches/thd.tcl`, `benches/settle.tcl`, `benches/wave.tcl` | the THD measurement (DFT over whole periods), the 1 % settling measurement, and the waveform reader they share |
-| `signoff/meiba.toml` | kind models: every locked row (`meiba.limits.toml`, the lock's copy) and the project's rows, on the extracted core, among them MODE's pin (mode_high_current, mode_float_level, mode_float_reads_low, mode_follow; bench pins) and the stretch PSRR rows (psrr_1k_fast, psrr_1k_lp, psrr_100k_fast; bench psrr), stage 4's rest-current and mode-change rows (iq_fast_aim, iq_fast_corners, iq_lp_aim, glitch_to_fast, glitch_to_lp); the model, logic and flow command benches; three planted faults |
+| `signoff/meiba.toml` | kind models: every locked row (`meiba.limits.toml`, the lock's copy) and the project's rows, on the extracted core, among them MODE's pin (mode_high_current, mode_float_level, mode_float_reads_low, mode_follow; bench pins) and the stretch PSRR rows (psrr_1k_fast, psrr_1k_lp, psrr_100k_fast; bench psrr), stage 4's rest-current and mode-change rows (iq_fast_aim, iq_fast_corners, iq_lp_aim, glitch_to_fast, glitch_to_lp), stage 4b's EN pin rows (en_high_current, en_float_level, en_float_reads_low, en_follow, clki_follow, clki_gated), shutdown rows (iq_off, off_leak and their stretch copies at every corner) and wake rows (wake_excursion, wake_ready_margin, wake_ready_err, each per mode); the model, logic and flow command benches; four planted faults |
 | `signoff/meiba_core.toml` | kind analog: the drawn core's DRC, LVS, extraction, one UGF row and the layout fault |
-| `signoff/meiba_crossings.toml` | the crossing cases that CI keeps; `signoff/outside/crossings.toml` is the whole crossings run (`make crossings`, not in CI) |
+| `signoff/meiba_crossings.toml` | the crossing cases that CI keeps, and THD at the N/P skew corners (thd_skew at sf and fs, 1.08 V, -20 C, gating; thd_skew_hot at 1.32 V, 85 C, printed); `signoff/outside/crossings.toml` is the whole crossings run (`make crossings`, not in CI) |
 | `signoff/pending` | the one list of what is not met or not built |
 | `doc/attempts/` | one record for each attempt at a project row left unmet after three attempts (the rows' `out_of_reach` in signoff/meiba.toml) |
 | `tests/` | the THD and settling measurements' tests (`test_thd.tcl`, `test_settle.tcl`, their shared `harness.tcl`, cases in `tests/cases/` with their generators), the rule checks' tests (`test_rules.sh`), and the planted faults (`tests/faults/*.patch`) |
