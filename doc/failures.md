@@ -397,7 +397,14 @@ shutdown, the stack leaks 3.4 nA at tt; on, about 3 ohm, 3 mV at the 1.1 mA sink
 MONB's source, where it degenerated MONB's gm: THD at tt -56.08 dB extracted (run G: -56.39), -56.26
 on the schematic against -56.52 without it (scratch, tt, the sequencer through d_cosim). Moved above
 MONB's drain, where a saturated MONB does not feel it: -56.50 dB on the schematic, sink at fast
-1.075 mA (scratch).
+1.075 mA (scratch). There, on HOLDN, its gate's 1.2 V edge at the release reached OUT through its
+overlap and through MONB's floating drain SM (kicked to 0.28 V): OUT at 1 Mohm with 5 pF jumped 40 mV
+at a wake into low power (wake_excursion 39.8 mV at tt against 27.8 mV, scratch run of
+benches/wake.sp, schematic). Now its gate SQ comes from a NOR latch reset by HOLD and set by BFAST:
+off through a wake into low power, where MONB's gate sits at VSS and nothing needs its drain; on at
+the release into fast mode or at BFAST's first rise, and then on until the next hold, through
+changes into low power (where MONB's gate is let down slowly, F11). Wake into low power at tt: 27.7
+mV again; THD at tt -56.50 dB on the schematic (scratch).
 
 ## F18. D, riding on OUT in shutdown, leaked through the mirror (off_leak, the wake)
 Seen: with Y and D on OUT in shutdown, OUT at 1 Mohm sat at 0.205 V instead of 0.245 V (tt, low
