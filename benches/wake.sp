@@ -54,7 +54,7 @@ vl vl 0 0.25
 cl out 0 {cload}
 .option reltol=1e-4 method=gear
 .control
-save v(out) v(ready) v(x1.hold) v(en) v(x1.xcore.y) v(x1.xcore.x) v(x1.xcore.d)
+save v(out) v(ready) v(x1.hold) v(en)
 * the step limit: 50 ns into fast mode, 200 ns into low power (its loop is some 50 times slower; CLK's
 * edges set their own breakpoints)
 let tmax = 50n
@@ -63,7 +63,7 @@ if modev < 0.5
 end
 tran 10n $&tend 0 $&tmax
 * the waveforms for the datasheet's plot of the wake (doc/plots)
-wrdata wake_wave.dat v(out) v(en) v(x1.hold) v(ready) v(x1.xcore.y) v(x1.xcore.x) v(x1.xcore.d)
+wrdata wake_wave.dat v(out) v(en) v(x1.hold) v(ready)
 let npts = length(time)
 let tlast = time[npts - 1]
 if tlast < tend * 0.9999

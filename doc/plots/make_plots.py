@@ -152,6 +152,37 @@ def thd_amplitude(runs, out, tag):
     save(fig, out, "thd_amplitude.png")
 
 
+def wake(runs, out, tag):
+    """A wake from shutdown into each mode (bench wake): EN, HOLD, READY and OUT against time from EN's
+    rise; into fast mode with 1 kohm and 300 pF, IN = 0.35 V; into low power with 1 Mohm and 5 pF,
+    IN = 0.15 V, 70 C (the row's most sensitive load)."""
+    fig, axes = plt.subplots(1, 2, figsize=(10, 4))
+    cases = ((axes[0], "tt_load_2_mode_1*_vin_0.35", "into fast mode, 1 kohm + 300 pF, IN 0.35 V"),
+             (axes[1], "tt_load_4_mode_0*temp_70*_vin_0.15", "into low power, 1 Mohm + 5 pF, IN 0.15 V, 70 C"))
+    for ax, pat, name in cases:
+        d = load(need(f"{runs}/wake/spec/wake/{pat}/wake_wave.dat"), 8)
+        t, vout, en, hold, rdy = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+        ten = t[np.argmax(en > en.max() / 2)]
+        tu = (t - ten) * 1e6
+        sel = tu > -5
+        ax.plot(tu[sel], vout[sel] * 1e3, label="OUT (mV)")
+        ax.set_ylabel("OUT (mV)")
+        ax2 = ax.twinx()
+        ax2.plot(tu[sel], en[sel], "k--", lw=0.8, label="EN (V)")
+        ax2.plot(tu[sel], hold[sel], "m", lw=0.8, label="HOLD (V)")
+        ax2.plot(tu[sel], rdy[sel], "r", lw=0.8, label="READY (V)")
+        ax2.set_ylim(-0.1, 1.5)
+        ax.set_xlabel("time from EN's rise (us)")
+        ax.set_title(f"{name}, tt ({tag})", fontsize=8)
+        ax.grid(True, lw=0.3)
+        h1, l1 = ax.get_legend_handles_labels()
+        h2, l2 = ax2.get_legend_handles_labels()
+        ax.legend(h1 + h2, l1 + l2, fontsize=6, loc="center right")
+    fig.suptitle("Wake from shutdown, wake bench (extracted core, the sequencer's RTL)", fontsize=9)
+    fig.tight_layout()
+    save(fig, out, "wake.png")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: make_plots.py RUNS OUT TAG")
@@ -162,6 +193,7 @@ def main():
     psrr(runs, out, tag)
     step(runs, out, tag)
     thd_amplitude(runs, out, tag)
+    wake(runs, out, tag)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # plots.mk: the datasheet's curves (doc/plots/*.png), included by the top Makefile. Hand-written.
 # A row that a run misses (a pending one) does not stop the plots; a run that does not finish does.
 #   make plots   runs the benches that the curves come from at the typical corner (build/plots: loop
-#                gain, follow, model and psrr), the
+#                gain, follow, model, psrr and wake), the
 #                model's long THD record (make thd-long), and doc/plots/make_plots.py, which writes the
 #                PNGs. matplotlib, which the script imports, goes into a virtual environment here.
 PLOTS_VENV := build/venv-plots
@@ -23,4 +23,6 @@ plots: $(PLOTS_PY) $(NETLISTS) $(COSIM) layout thd-long
 	  grep -q "^Not a sign-off" build/plots/model.txt || { tail -n 20 build/plots/model.txt; echo "plots: the run of build/plots/model.txt did not finish"; exit 1; }
 	signoff sim signoff/meiba.toml psrr --corner tt --samples 0 --out build/plots/psrr >build/plots/psrr.txt 2>&1 || true; \
 	  grep -q "^Not a sign-off" build/plots/psrr.txt || { tail -n 20 build/plots/psrr.txt; echo "plots: the run of build/plots/psrr.txt did not finish"; exit 1; }
+	signoff sim signoff/meiba.toml wake --corner tt --samples 0 --out build/plots/wake >build/plots/wake.txt 2>&1 || true; \
+	  grep -q "^Not a sign-off" build/plots/wake.txt || { tail -n 20 build/plots/wake.txt; echo "plots: the run of build/plots/wake.txt did not finish"; exit 1; }
 	$(PLOTS_PY) doc/plots/make_plots.py build/plots doc/plots "make plots on $$(git rev-parse --short HEAD)"
