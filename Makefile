@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LEAVES   := meiba_bias meiba_in meiba_aux meiba_out meiba_comp meiba_ctl meiba_biasok
 CORE_LEAVES := meiba_bias meiba_in meiba_aux meiba_out meiba_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES)) build/xschem/meiba_core.spice
-BENCHES  := loopgain drive iq seq_iq levels noise thd offset follow rnoise biasok pins psrr model logic flow
+BENCHES  := loopgain drive iq seq_iq off levels noise thd offset follow wake rnoise biasok pins psrr model logic flow
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
