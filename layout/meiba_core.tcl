@@ -11,11 +11,12 @@
 #   R3  meiba_comp's switches, MT | input pair (own n-well, two rows ABBA / BAAB) | MA6, MA5, MOP;
 #       R3c above the switches: meiba_comp's MK1/MK2 and MKI1/MKI2
 #   R3r right of CBAT, above MONB and MSS: GB's switch block (MTN/MTP, MI1/MI2) with the hold switches (MGN/MGP,
-#       MYZ, MGZ, MHI1/MHI2, and MXH beside CBAT's X plate)
+#       MYZ, MGZ, MHI1/MHI2, and MXH beside CBAT's X plate); R3q above R3r's NMOS: the NOR latch on MSS's gate
+#       (MQP1/MQP2, MRP1/MRP2, MQN1/MQN2, MRN1/MRN2)
 #   above: Rc_LP (rppd) under Cc and Cc_LP (cap_cmim), Y on their top plates; CBAT beside MOP, Rc beside OUT.
 # Wiring: each diffusion column and gate strap climbs on Metal4 (via2 + via3 on the column) to its net's Metal5
 # track over the row; rows meet through Metal4 jumpers in three corridors (left: bias lines and rails, middle:
-# D, Y, X, right: OUT) and at the rows' right end (R1, R1r, R2 and R3r). Metal1 and Metal2 stay inside the
+# D, Y, X, right: OUT) and at the rows' right end (R1, R1r, R2, R3r and R3q). Metal1 and Metal2 stay inside the
 # devices; Metal3 carries the gate straps and via pads.
 # Each device's W, L and fingers (total W, as in the schematic) sit on its placement line.
 #
@@ -318,8 +319,8 @@ foreach {net y w} {VSS 18.5 2.0  IREF 20.0 0.3  BFAST 20.7 0.3  VCN 21.4 0.3  K3
                    VDD 30.4 0.6  OUT 32.0 2.0} { track R2 $net $y $w }
 # meiba_out's and the hold's nets in slots that the mirror's and aux's tracks leave free further right (checked
 # below): SM (MONB's drain and MSS's source, 2 um for 1.1 mA) over MONB and MSS in the slots of VCN..S3, HOLD
-# in S4's (from MYD on), YM in D's, HOLDN in X's, ENBN in IREF's
-foreach {net y w} {ENBN 20.0 0.3  SM 22.45 2.0  HOLD 24.2 0.3  YM 25.3 0.3  HOLDN 27.5 0.3} { track R2 $net $y $w }
+# in S4's (from MYD on), YM in D's, SQ (MSS's gate, from the latch in R3q) in X's, ENBN in IREF's
+foreach {net y w} {ENBN 20.0 0.3  SM 22.45 2.0  HOLD 24.2 0.3  YM 25.3 0.3  SQ 27.5 0.3} { track R2 $net $y $w }
 set x 10.0
 # Mirror section B (M3B, M4B: 26/2 ng4 each) as four 2-finger units A B B A (13/2 ng2 each, drain in the
 # middle), dummies at both ends; one gate strap (D) over the four units.
@@ -404,14 +405,14 @@ gate xout_MONA 0 t R2 YM [expr {$x+0.45}];       set x [expr {$x+1.2}]
 set x [mos xout_MONB nmos 190 0.5 19 $x $y2 conn_gates 1]; cols xout_MONB [evens 19] R2 VSS 0 1.6 0.3
 cols xout_MONB [odds 19] R2 SM 0 1.6 0.3
 gate xout_MONB 0 t R2 GB [expr {$x+0.45}];       set x [expr {$x+1.2}]
-# MSS 240/0.13 ng24 (10 um fingers, as MONB's; gate HOLDN): MONB's drain switch, between OUT and MONB's drain SM
-# (above the drain a saturated MONB does not feel its 3 ohm; under the source it degenerated MONB's gm). The
-# 1.1 mA sink is wired as MOP's current: MONB's 9 drain columns and MSS's 12 odd columns down to SM's 2 um track,
-# MONB's 10 source columns down to VSS's (R2), MSS's 13 even columns up to OUT's (R2), each column a 1.6 um
-# column of cuts with a 0.3 um riser (at most 0.12 mA a column).
+# MSS 240/0.13 ng24 (10 um fingers, as MONB's; gate SQ, from the latch in R3q): MONB's drain switch, between OUT
+# and MONB's drain SM (above the drain a saturated MONB does not feel its 3 ohm; under the source it degenerated
+# MONB's gm). The 1.1 mA sink is wired as MOP's current: MONB's 9 drain columns and MSS's 12 odd columns down to
+# SM's 2 um track, MONB's 10 source columns down to VSS's (R2), MSS's 13 even columns up to OUT's (R2), each column
+# a 1.6 um column of cuts with a 0.3 um riser (at most 0.12 mA a column).
 set x [mos xout_MSS nmos 240 0.13 24 $x $y2 conn_gates 1]; cols xout_MSS [evens 24] R2 OUT 0 1.6 0.3
 cols xout_MSS [odds 24] R2 SM 0 1.6 0.3
-gate xout_MSS 0 t R2 HOLDN [expr {$x+0.45}];     set x [expr {$x+1.2}]
+gate xout_MSS 0 t R2 SQ [expr {$x+0.45}];        set x [expr {$x+1.2}]
 # MYO 1/0.13 (gate ENBN: Y on OUT in shutdown), last in the row, where Y's and OUT's tracks reach
 set x [mos xout_MYO nmos 1 0.13 1 $x $y2];       cols xout_MYO 0 R2 Y 1; cols xout_MYO 1 R2 OUT 1
 gate xout_MYO 0 b R2 ENBN [expr {$x+0.45}];      set x [expr {$x+1.2}]
@@ -716,12 +717,57 @@ tapstrip p [expr {$xn3r-0.3}] $x 37.6
 tie R3r VSS [expr {$x-0.3}] 37.6
 set r3rend $x
 
-# The row ends' jumpers, right of R1r, R2 and R3r: GB (MPD in R1r, MONB in R2, its switches in R3r), BFNo (made in
-# R3r, to R1r's MB1, MB2 and MPS), ENBN (made in R1, to MYO in R2), and R3r's other nets from R2. HOLD's port sits
-# at the end of its track here (R3r), and VSS's at the end of R2's, right of MSS and MYO.
-set xj [expr {max($r1rend, $r2end, $r3rend)+0.5}]
-foreach {net rows} {GB {R1r R2 R3r}  BFNo {R1r R3r}  ENBN {R1 R2}  VSS {R2 R3r}  VDD {R2 R3r}  BFAST {R2 R3r}
-                    HOLD {R2 R3r}  HOLDN {R2 R3r}} {
+# ================================================================ R3q: the latch on MSS's gate
+# SQ = NOR(HOLD, SQB), SQB = NOR(BFAST, SQ) (meiba_out's MQP1/MQP2, MQN1/MQN2, MRP1/MRP2, MRN1/MRN2): a short row
+# over R3r's NMOS, under Cc_LP, with its tracks below it (clear of R3r's devices, whose 10 um gates end 5.9 um
+# above R3r's centre line). VSS, VDD, BFAST and HOLD come up the rows' end jumpers from R2 and R3r; SQ goes down
+# the last of them to R2's SQ track and MSS's gate; SQB stays in the row. Each NOR's series PMOS pair is one active
+# strip of two gates (the generator's 8/0.13 and 2/0.13 with 2 fingers), its middle column the node between them
+# (SQ1, SQ2, which goes nowhere else); each NOR's parallel NMOS pair is one strip of two gates (4/0.13 and 1/0.13)
+# with the output in the middle and VSS on both sides. In each strip the first finger's gate strap is at the
+# bottom, its riser on the left, the second's on top, its riser on the right. PMOS in an n-well of their own, the
+# NMOS on a p-tap line of their own.
+set y3q 56.5
+foreach {net y w} {VSS 51.6 0.6  VDD 52.5 0.6  BFAST 53.3 0.3  HOLD 54.0 0.3  SQ 54.7 0.3  SQB 55.4 0.3} {
+    track R3q $net $y $w
+}
+# its n-well from 0.5 um inside the right end of R3r's (2.9 um above it), so that the row ends short of R2's end and
+# the end jumpers stay where R2 puts them (checked)
+set w3q [expr {$xn3r-2.0}]
+set x [expr {$w3q+0.5}]
+# MQP1 4/0.13 (gate HOLD, VDD to SQ1) and MQP2 4/0.13 (gate SQB, SQ1 to SQ): SQ drives MSS's 0.4 pF
+set x [mos xout_MQP pmos 8 0.13 2 $x $y3q];      cols xout_MQP 0 R3q VDD; cols xout_MQP 2 R3q SQ
+gate xout_MQP 0 b R3q HOLD [expr {[D xout_MQP xl]-0.45}]
+gate xout_MQP 1 t R3q SQB [expr {$x+0.45}];      set x [expr {$x+1.5}]
+# MRP1 1/0.13 (gate BFAST, VDD to SQ2) and MRP2 1/0.13 (gate SQ, SQ2 to SQB)
+set x [mos xout_MRP pmos 2 0.13 2 $x $y3q];      cols xout_MRP 0 R3q VDD; cols xout_MRP 2 R3q SQB
+gate xout_MRP 0 b R3q BFAST [expr {[D xout_MRP xl]-0.45}]
+gate xout_MRP 1 t R3q SQ [expr {$x+0.45}];       set x [expr {$x+1.2}]
+R nwell $w3q [expr {$y3q-3.6}] [expr {$x+0.5}] [expr {$y3q+5.0}]
+tapstrip n [expr {$w3q+0.5}] $x [expr {$y3q+4.3}]
+tie R3q VDD [expr {$x-0.3}] [expr {$y3q+4.3}]
+set x [expr {$x+1.5}]
+set xn3q $x
+# MQN1 2/0.13 (gate HOLD) and MQN2 2/0.13 (gate SQB), SQ to VSS
+set x [mos xout_MQN nmos 4 0.13 2 $x $y3q];      cols xout_MQN {0 2} R3q VSS; cols xout_MQN 1 R3q SQ
+gate xout_MQN 0 b R3q HOLD [expr {[D xout_MQN xl]-0.45}]
+gate xout_MQN 1 t R3q SQB [expr {$x+0.45}];      set x [expr {$x+1.5}]
+# MRN1 0.5/0.13 (gate BFAST) and MRN2 0.5/0.13 (gate SQ), SQB to VSS
+set x [mos xout_MRN nmos 1 0.13 2 $x $y3q];      cols xout_MRN {0 2} R3q VSS; cols xout_MRN 1 R3q SQB
+gate xout_MRN 0 b R3q BFAST [expr {[D xout_MRN xl]-0.45}]
+gate xout_MRN 1 t R3q SQ [expr {$x+0.45}];       set x [expr {$x+1.2}]
+tapstrip p [expr {$xn3q-0.3}] $x [expr {$y3q-2.5}]
+tie R3q VSS [expr {$x-0.3}] [expr {$y3q-2.5}]
+set r3qend $x
+if {$r3qend > $r2end} { error "R3q runs past R2's end" }
+
+# The row ends' jumpers, right of R1r, R2, R3r and R3q: GB (MPD in R1r, MONB in R2, its switches in R3r), BFNo (made
+# in R3r, to R1r's MB1, MB2 and MPS), ENBN (made in R1, to MYO in R2), R3r's and R3q's other nets from R2, and SQ
+# (made in R3q, down to MSS in R2). HOLD's port sits at the end of its track here (R3r), and VSS's at the end of
+# R2's, right of MSS and MYO.
+set xj [expr {max($r1rend, $r2end, $r3rend, $r3qend)+0.5}]
+foreach {net rows} {GB {R1r R2 R3r}  BFNo {R1r R3r}  ENBN {R1 R2}  VSS {R2 R3r R3q}  VDD {R2 R3r R3q}
+                    BFAST {R2 R3r R3q}  HOLD {R2 R3r R3q}  SQ {R2 R3q}} {
     jump $net $xj $rows
     set xj [expr {$xj+0.7}]
 }
@@ -730,7 +776,7 @@ reach R1 ENB 6.6
 
 # ---------------------------------------------------------------- the tracks themselves (Metal5)
 # tracks of different nets closer than 0.24 um across (one slot shared, or neighbouring slots of two rows) keep
-# their drawn ends 1 um apart along it (R2's SM, HOLD, YM, HOLDN and ENBN reuse slots of tracks that end further
+# their drawn ends 1 um apart along it (R2's SM, HOLD, YM, SQ and ENBN reuse slots of tracks that end further
 # left)
 set keys [dict keys $used]
 foreach k1 $keys {
@@ -781,7 +827,7 @@ foreach p {VDD VSS INP INN OUT IREF BFAST CFAST ENB HOLD} { port $p index $i; in
 
 select top cell
 puts "meiba_core bbox: [box values]"
-puts "corridors: xcm $xcm xo $xo xp0 $xp0 r2end $r2end r3end $r3end r3rend $r3rend xj $xj"
+puts "corridors: xcm $xcm xo $xo xp0 $xp0 r2end $r2end r3end $r3end r3rend $r3rend r3qend $r3qend xj $xj"
 save meiba_core
 writeall force
 gds write meiba_core.gds
