@@ -8,11 +8,11 @@
 * line, counted apart), averaged over periods 3 and 4 of CLK (2 to 4 us, whole periods), CLK running at
 * 1 MHz into its pin; off_leak_ua, the largest current into OUT over the three levels (either sign),
 * averaged so. Each copy's parts are printed (off_a_vdd_na, off_a_out_na, ...).
-* No .ic: EN low holds every flop of the sequencer in reset and meiba_ctl stops its clock (CLKI low), so
-* the operating point is the shutdown state itself; the transient shows it held. IREF's 5 uA stays
+* No .ic: EN low holds every flop of the sequencer in reset and stops its clock at its entry (the kit's
+* clock gate), so the operating point is the shutdown state itself; the transient shows it held. IREF's 5 uA stays
 * present (the harder case: it must go to VSS through the core's bias cut); MODE is held low, EN low
 * and RST_N high, each from 1 kohm; IN at 0.25 V through 50 ohm.
-* The run fails, printing no figure, unless throughout each copy: ENB, CLKI, BFAST, CFAST and READY stay
+* The run fails, printing no figure, unless throughout each copy: ENB, BFAST, CFAST and READY stay
 * low and HOLD high, and VDD's current moves by under 1 % (or 1 nA) from period 3 to period 4.
 .include $ROOT/spice/meiba_core.spice
 .include $ROOT/spice/meiba_buf.spice
@@ -73,9 +73,9 @@ voutc outc 0 {vdd}
 save i(vdda) i(vmoda) i(vena) i(vclka) i(vrsta) i(vina) i(vouta)
 save i(vddb) i(vmodb) i(venb) i(vclkb) i(vrstb) i(vinb) i(voutb)
 save i(vddc) i(vmodc) i(venc) i(vclkc) i(vrstc) i(vinc) i(voutc)
-save v(xa.enb) v(xa.clki) v(xa.bfast) v(xa.cfast) v(readya) v(xa.hold)
-save v(xb.enb) v(xb.clki) v(xb.bfast) v(xb.cfast) v(readyb) v(xb.hold)
-save v(xc.enb) v(xc.clki) v(xc.bfast) v(xc.cfast) v(readyc) v(xc.hold)
+save v(xa.enb) v(xa.bfast) v(xa.cfast) v(readya) v(xa.hold)
+save v(xb.enb) v(xb.bfast) v(xb.cfast) v(readyb) v(xb.hold)
+save v(xc.enb) v(xc.bfast) v(xc.cfast) v(readyc) v(xc.hold)
 let npts = 0
 tran 1n 4u 0 50n
 let npts = length(time)
@@ -96,13 +96,12 @@ foreach k a b c
   let lo = vddh / 2
   let hi = vddh * 3 / 2
   let w_enb = v({$nd}.enb)
-  let w_clki = v({$nd}.clki)
   let w_bf = v({$nd}.bfast)
   let w_cf = v({$nd}.cfast)
   let w_rdy = v(ready$k)
   let w_hold = v({$nd}.hold)
-  if vecmax(w_enb) > lo | vecmax(w_clki) > lo | vecmax(w_bf) > lo | vecmax(w_cf) > lo | vecmax(w_rdy) > lo
-    echo "off: error: copy $k: ENB, CLKI, BFAST, CFAST or READY left 0 in shutdown"
+  if vecmax(w_enb) > lo | vecmax(w_bf) > lo | vecmax(w_cf) > lo | vecmax(w_rdy) > lo
+    echo "off: error: copy $k: ENB, BFAST, CFAST or READY left 0 in shutdown"
     let bad = bad + 1
   end
   if vecmin(w_hold) < hi

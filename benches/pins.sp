@@ -1,11 +1,10 @@
-* pins: the mode pins of meiba_ctl, MODE and EN, with their keepers, and the gated clock CLKI, one
-* transient. Three copies of meiba_ctl, each alone with its own MODE and EN pins and its next stages'
-* loads, share one VDD that ramps 0 -> vdd in 5 us; in each copy EN is in the same case as MODE (the two
-* pins share no device inside meiba_ctl), and CLK runs at 1 MHz from t = 0:
+* pins: the mode pins of meiba_ctl, MODE and EN, with their keepers, one transient. Three copies of
+* meiba_ctl, each alone with its own MODE and EN pins and its next stages' loads, share one VDD that
+* ramps 0 -> vdd in 5 us; in each copy EN is in the same case as MODE (the two pins share no device
+* inside meiba_ctl):
 *   a  MODE driven high through 1 kohm from a source that follows VDD's ramp (a driver on the same
 *      supply); mode_high_na is that source's mean current over 80-100 us, in nA. EN the same, from a
-*      source of its own: en_high_na. With EN high, clki_follow_ok is 1 if CLKI crossed VDD/2 within
-*      tfol after each of CLK's 90 rises and 90 falls in 10-100 us, with no other crossing there, else 0
+*      source of its own: en_high_na
 *   b  MODE left floating: only the pad's 2 pF to VSS and a 1 Gohm leak to the 0.25 V load return,
 *      present from t = 0: the operating point at VDD = 0 starts MODE where the leak meets the
 *      keeper's leakage (0.23 V at tt, 0.25 V at slow, 6 mV at fast), the harder start than a
@@ -13,23 +12,20 @@
 *      MODEI from the ramp's end (5 us) to 100 us, and mode_float_low 1 if MODEI stayed below VDD/2
 *      there, else 0. The highest MODEI during the ramp itself is printed as a note: while VDD is
 *      under about twice MODE's starting level the inverter reads 0.25 V as high (the sequencer is
-*      held in reset then). EN the same, with its own pad and leak: en_float_v; en_float_enb_v and
-*      en_float_clki_v, the highest ENB and CLKI from 5 us to 100 us while CLK runs; en_float_low 1 if
-*      both stayed below VDD/2 there (the buffer stays shut down, its sequencer's clock stopped), else 0
+*      held in reset then). EN the same, with its own pad and leak: en_float_v; en_float_enb_v, the
+*      highest ENB from 5 us to 100 us; en_float_low 1 if it stayed below VDD/2 there (the buffer stays
+*      shut down: its bias cut, its sequencer in reset with its clock stopped at the entry), else 0
 *   c  MODE driven through 1 kohm, low, then high at 20 us, then low at 60 us, with 1 ns edges;
 *      mode_follow_ok is 1 if MODEI was low before the first edge and crossed VDD/2 within tfol
 *      (50 ns) of the source's crossing of VDD/2 at each edge, else 0; mode_follow_ns, the longer of
 *      the two delays, is printed when MODEI followed both edges (within each edge's 40 us window).
 *      EN through its own 1 kohm from the same source: en_follow_ok and en_follow_ns the same on ENB;
-*      en_edge_ns the longer of ENB's 10-90 % rise and fall times; clki_gated_ok 1 if CLKI stayed below
-*      VDD/2 while EN was driven low (5-19.9 us and 60.1-100 us) with CLK running, else 0
+*      en_edge_ns the longer of ENB's 10-90 % rise and fall times
 * Each pin has the pad's 2 pF. Loads: MODEI 20 fF (the sequencer's input), BFAST 250 fF and CFAST
 * 60 fF (the core's switch gates, about 18 and 3.3 um2 of gate at ~13 fF/um2, and 10 fF of wire
 * each as in meiba_buf); ENB 33 fF (the core's bias-cut and hold switch gates, about 20 fF, 10 fF of
-* wire as in meiba_buf, and the sequencer's EN, 3 fF); CLKI 10 fF (the sequencer's clock input, two
-* buf_4 inputs in the routed netlist); BSEQ and CSEQ low from a source (the sequencer at reset: low
-* power). CLK: 0 to VDD (a driver on the same supply) through 1 kohm, 1 ns edges, rising at 0.25 us +
-* k us, so that no CLK edge meets one of EN's.
+* wire as in meiba_buf, and the sequencer's EN, 3 fF); BSEQ and CSEQ low from a source (the sequencer
+* at reset: low power).
 .param tfol = 50n
 .csparam vddh = {vdd/2}
 .csparam tfol = {tfol}
@@ -39,8 +35,6 @@
 vdd vdd 0 pwl(0 0 5u {vdd})
 vl vl 0 0.25
 vseq seq 0 0
-vckr ckr 0 pulse(0 1 0.25u 1n 1n 499n 1u)
-bck cks 0 v = v(vdd)*v(ckr)
 * a: MODE and EN driven high through 1 kohm, each from its own source
 vma mas 0 pwl(0 0 5u {vdd})
 rma mas modea 1k
@@ -48,42 +42,36 @@ cpa modea 0 2p
 vea eas 0 pwl(0 0 5u {vdd})
 rea eas epa 1k
 cea epa 0 2p
-rka cks cka 1k
-xa vdd 0 modea seq seq modeia bfa cfa epa cka enba clkia meiba_ctl
+xa vdd 0 modea seq seq modeia bfa cfa epa enba meiba_ctl
 cia modeia 0 20f
 cba bfa 0 250f
 cca cfa 0 60f
 ceba enba 0 33f
-ccia clkia 0 10f
 * b: MODE and EN floating, each with the pad's capacitance and a 1 Gohm leak to the 0.25 V load return
 cpb modeb 0 2p
 rlb modeb vl 1G
 ceb epb 0 2p
 rleb epb vl 1G
-rkb cks ckb 1k
-xb vdd 0 modeb seq seq modeib bfb cfb epb ckb enbb clkib meiba_ctl
+xb vdd 0 modeb seq seq modeib bfb cfb epb enbb meiba_ctl
 cib modeib 0 20f
 cbb bfb 0 250f
 ccb cfb 0 60f
 cebb enbb 0 33f
-ccib clkib 0 10f
 * c: MODE and EN driven low, high, low through 1 kohm each with 1 ns edges
 vmc mcs 0 pwl(0 0 20u 0 20.001u {vdd} 60u {vdd} 60.001u 0)
 rmc mcs modec 1k
 cpc modec 0 2p
 rec mcs epc 1k
 cec epc 0 2p
-rkc cks ckc 1k
-xc vdd 0 modec seq seq modeic bfc cfc epc ckc enbc clkic meiba_ctl
+xc vdd 0 modec seq seq modeic bfc cfc epc enbc meiba_ctl
 cic modeic 0 20f
 cbc bfc 0 250f
 ccc cfc 0 60f
 cebc enbc 0 33f
-ccic clkic 0 10f
 .option reltol=1e-4 method=gear
 .control
 save i(vma) v(modea) v(modeb) v(modeib) v(mcs) v(modec) v(modeic)
-save i(vea) v(epa) v(epb) v(enbb) v(clkib) v(enbc) v(clkic) v(cka) v(clkia)
+save i(vea) v(epa) v(epb) v(enbb) v(enbc)
 tran 1n 100u 0 0.2u
 * a: the pin source's current at rest (it sources current out of its + node: i(vma) < 0)
 let ipin = -i(vma)*1e9
@@ -157,75 +145,21 @@ if hea < -1e29
 end
 let vpe = -1
 meas tran vpe find v(epa) at=100u
-* a: CLKI follows CLK (at the copy's pin) with EN high: the k-th rise and fall of each from 10 us
-let okk = 1
-let dkmax = 0
-let k = 1
-while k <= 90
-  let tcr = -1
-  let tcf = -1
-  let tkr = -1
-  let tkf = -1
-  meas tran tcr when v(cka)=$&vddh rise=$&k from=10u
-  meas tran tcf when v(cka)=$&vddh fall=$&k from=10u
-  if tcr < 0 or tcf < 0
-    echo "pins: error: CLK has no rise or fall number $&k after 10 us"
-    quit 1
-  end
-  meas tran tkr when v(clkia)=$&vddh rise=$&k from=10u
-  meas tran tkf when v(clkia)=$&vddh fall=$&k from=10u
-  if tkr < 0 or tkf < 0
-    let okk = 0
-  else
-    let dkr = (tkr - tcr)*1e9
-    let dkf = (tkf - tcf)*1e9
-    if dkr <= 0 or dkf <= 0 or dkr > $&tfol*1e9 or dkf > $&tfol*1e9
-      let okk = 0
-    end
-    if dkr > dkmax
-      let dkmax = dkr
-    end
-    if dkf > dkmax
-      let dkmax = dkf
-    end
-  end
-  let k = k + 1
-end
-* no crossing of CLKI beyond CLK's 90 (a failed meas leaves -1: none)
-let tkx = -1
-let tkxf = -1
-meas tran tkx when v(clkia)=$&vddh rise=91 from=10u
-meas tran tkxf when v(clkia)=$&vddh fall=91 from=10u
-if tkx > 0 or tkxf > 0
-  echo "pins: a: CLKI crossed VDD/2 more often than CLK after 10 us"
-  let okk = 0
-end
-if okk > 0
-  echo "clki_follow_ns = $&dkmax"
-else
-  echo "pins: a: CLKI did not follow CLK with EN high"
-end
-* b: EN floating: EN's level, the highest ENB and CLKI from the ramp's end while CLK runs
+* b: EN floating: EN's level, the highest ENB from the ramp's end
 let feb = -1e30
 let heb = -1e30
-let hcb = -1e30
 meas tran feb find v(epb) at=100u
 meas tran heb max v(enbb) from=5u to=100u
-meas tran hcb max v(clkib) from=5u to=100u
-if feb < -1e29 or heb < -1e29 or hcb < -1e29
-  echo "pins: error: no level of the floating EN, its ENB or its CLKI"
+if feb < -1e29 or heb < -1e29
+  echo "pins: error: no level of the floating EN or its ENB"
   quit 1
 end
 let her = -1
-let hkr = -1
 meas tran her max v(enbb) from=0 to=5u
-meas tran hkr max v(clkib) from=0 to=5u
-echo "pins: b: highest ENB and CLKI during the ramp (0-5 us, VDD below its range): $&her V, $&hkr V"
+echo "pins: b: highest ENB during the ramp (0-5 us, VDD below its range): $&her V"
 let lowe = 0
 if heb < $&vddh
-  if hcb < $&vddh
-    let lowe = 1
-  end
+  let lowe = 1
 end
 * c: ENB follows each edge of the driven EN; ENB must be low before the first edge
 let e0 = 1e30
@@ -280,20 +214,6 @@ else
     echo "pins: c: ENB did not pass 10 % and 90 % of VDD at both edges"
   end
 end
-* c: CLKI low while EN is driven low, CLK running
-let gc1 = 1e30
-let gc2 = 1e30
-meas tran gc1 max v(clkic) from=5u to=19.9u
-meas tran gc2 max v(clkic) from=60.1u to=100u
-if gc1 > 1e29 or gc2 > 1e29
-  echo "pins: error: no level of CLKI while EN is driven low"
-  quit 1
-end
-let okg = 1
-if gc1 > $&vddh or gc2 > $&vddh
-  echo "pins: c: CLKI rose while EN was driven low: $&gc1 V, $&gc2 V"
-  let okg = 0
-end
 echo "pins: a: MODE held at $&va V"
 echo "mode_high_na = $&ha"
 echo "mode_float_v = $&fb"
@@ -304,10 +224,7 @@ echo "pins: a: EN held at $&vpe V"
 echo "en_high_na = $&hea"
 echo "en_float_v = $&feb"
 echo "en_float_enb_v = $&heb"
-echo "en_float_clki_v = $&hcb"
 echo "en_float_low = $&lowe"
 echo "en_follow_ok = $&oke"
-echo "clki_follow_ok = $&okk"
-echo "clki_gated_ok = $&okg"
 .endc
 .end

@@ -5,8 +5,9 @@ Each finding of the reviews of the plan and of the first circuit, by its number:
 severity, the fix or the reason it stays open, the row or run that covers it, and its state. The
 findings are those of the plan review (R1-R9), the second review's cases (S1-S5), the review of the
 first circuit (V1-V5), the review of the revised plan (T1-T5) and the review of the plan for stages 4
-and 5 (U1-U5; U1 belongs to stage 4b, the shutdown mode, and U5 to stage 5, the drawn leaves: both
-are open with that reason).
+and 5 (U1-U5; U5 belongs to stage 5, the drawn leaves, and is open with that reason), the review of
+stage 4 (W1, W3 here; W2, W4 and W5 belong to stage 5) and the review of the plan for stages 4b and 5
+(X1-X4, M1, M2 here; X5 and M3 belong to stage 5).
 
 Runs named here, all of 2026-12-25:
 
@@ -255,11 +256,13 @@ Runs named here, all of 2026-12-25:
      - Waking from shutdown with Y clamped to VSS: the aux pair drives X to its tail and MOP sources
        milliamps at every wake.
      - serious
-     - Belongs to stage 4b (the shutdown mode and its pin EN), a later stage: no off state is built
-       yet, so nothing wakes. The fix stands in the plan: Y held at D's level and X at VDD in shutdown,
-       X released once BIASOK is high.
-     - none yet (rows wake_excursion and wake_ready_margin come with stage 4b)
-     - open: later stage
+     - Stage 4b (doc/datasheet.md, Shutdown and wake): in shutdown Y rides on OUT and D with it
+       (MYO, MYD), X is held at VDD (MXH), MON's gates at VSS (MYZ, MGZ, the gate MGN/MGP open); at
+       the wake the bias returns with HOLD high and Y tied to D, the sequencer clears HOLD a wake count
+       after the synchronised BIASOK, and X is released last, with D - Y near 0 (F16).
+     - wake_excursion_fast {{wake_excursion_fast}}, wake_excursion_lp {{wake_excursion_lp}},
+       wake_ready_err {{wake_ready_err}}: run H
+     - {{U1_state}}
    * - U2
      - The named route to 175 uA (MON narrowed, the mirror widened) costs drive_sink, level_as or
        THD; a lower rest current lowers p2 at 300 pF.
@@ -310,4 +313,79 @@ Runs named here, all of 2026-12-25:
        changes its leaf and layout script alike, as core_monb_width_slip does for the core (T2).
      - ctl_pulldown_wl_swapped caught by mode_follow, run G
      - open: later stage
-
+   * - W1
+     - THD at the N/P skew corners: -54.5 dB at sf, 1.08 V, -20 C and -51.4 dB at both skews at
+       1.32 V, 85 C (stage 4's extracted core), past -55 dB; the ss row hides it.
+     - serious
+     - Rows thd_skew (sf and fs at 1.08 V, -20 C, gating) and thd_skew_hot (1.32 V, 85 C, printed)
+       in signoff/meiba_crossings.toml. The lever is the loop gain into 100 ohm, stage 6's work; the
+       hold switches sit off the signal path's gain (MSS above MONB's drain, not under its source:
+       F17).
+     - thd_skew {{thd_skew}}; thd_skew_hot {{thd_skew_hot}}: run H
+     - {{W1_state}}
+   * - W3
+     - pm_mixed_other (BFAST 1, CFAST 0) misses by design and stood in no pending row; nothing
+       checked that the sequencer never enters that state.
+     - moderate
+     - pm_mixed_other on the pending list with its figure and reason; the logic bench counts as a
+       failure every clock in which BFAST is 1 while CFAST is 0, over every case, the new ones of
+       stage 4b among them (EN toggled during a mode change and while READY is low, EN low with
+       BIASOK low, EN and MODE in the same clock, RST_N during the wake).
+     - logic_bench 0 failures (the count among them), run H; pm_mixed_other {{pm_mixed_other}}
+       (pending)
+     - closed
+   * - X1
+     - iq_off at 0.1 uA can't hold while CLK runs into the sequencer's synchronisers and clock tree.
+     - serious
+     - CLK gated by EN at the sequencer's entry by the kit's clock gate sg13g2_lgcp_1 (u_en_cg),
+       before every flop and the inner gate; every flop in reset while EN is low, so that no edge at
+       EN's change moves anything. (A first cut gated it in meiba_ctl with a NAND; it slowed every
+       whole-buffer bench fourfold: F20.) iq_off counts VDD and every pin's source with CLK running,
+       the sequencer at transistor level (bench off).
+     - iq_off {{iq_off}} at tt (limit 0.1 uA); iq_off_corners {{iq_off_corners}}: run H
+     - {{X1_state}}
+   * - X2
+     - Waking into low power with Y at D's level and X at VDD, MON's always-on section pulls OUT
+       down through the hold; a count from EN's rise can end before OUT recovers.
+     - serious
+     - MON's gate line YM (MONA, and MONB through MTN/MTP) leaves Y through a gate (MGN/MGP) held
+       open and at VSS while HOLD stands, GB at VSS, MONB's drain switch MSS open: MON conducts
+       nothing while X is held. READY's count starts at HOLD's fall. wake_excursion covers 7 kohm with
+       300 pF, 1 Mohm with 5 pF and with 300 pF in low power.
+     - wake_excursion_lp {{wake_excursion_lp}}; wake_ready_margin_lp {{wake_ready_margin_lp}}: run H
+     - {{X2_state}}
+   * - X3
+     - A wake into fast mode through low power inherits the open jump into fast mode.
+     - serious
+     - While HOLD stands the sequencer moves BFAST and CFAST to the mode that MODE asks (CFAST
+       first), so that the output is released in the target mode; the logic bench checks that HOLD
+       clears only with the state final for MODE.
+     - wake_excursion_fast {{wake_excursion_fast}} (100 ohm with 5 pF, 1 kohm with 300 pF, IN 0.15
+       and 0.35 V): run H
+     - {{X3_state}}
+   * - X4
+     - One core port can't order the wake: the bias must return at once on EN's rise while X stays
+       held until a count after BIASOK.
+     - serious
+     - Two core ports: ENB (bias on, from EN through meiba_ctl, no clock) and HOLD (from the
+       sequencer: set at once by the reset that EN's fall makes, cleared a wake count after the
+       synchronised BIASOK). The sequencer gained EN and HOLD (d_cosim: one input and one output
+       vector; write_cdl's order; the logic bench); meiba_biasok's branch is cut with IREF's gate line.
+     - LVS of the redrawn core (10 ports), run H; the logic bench and reset test (0, 0)
+     - closed
+   * - M1
+     - EN's keeper holds a low pin low but can't pull down a pin driven high and then left floating.
+     - minor
+     - The pin table says so: a pin floating from power-up shuts the buffer down (rows en_float_level,
+       en_float_reads_low); one driven high and then left floating keeps its level until its own
+       leakage moves it (not simulated).
+     - en_high_current {{en_high_current}}, en_float_level {{en_float_level}}: run H
+     - closed
+   * - M2
+     - In shutdown D is undriven: a Y held at D's level floats with it.
+     - minor
+     - In shutdown Y rides on OUT (MYO) and D with it through HOLD's tie (MYD): neither floats, and Cc
+       holds no charge that the wake must move (F16); the mirror's cascodes are cut (MVCN) so that D
+       draws nothing from OUT (F18).
+     - off_leak {{off_leak}} at tt; wake_excursion_lp {{wake_excursion_lp}}: run H
+     - {{M2_state}}

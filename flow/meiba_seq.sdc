@@ -2,8 +2,8 @@
 # sign-off timing reads the routed design flat.
 current_design meiba_seq
 
-# CLK: 1 MHz, gated by EN in meiba_ctl before it reaches this block (held low in shutdown); its edge
-# from the chip's clock buffer and that gate, 0.5 ns (units: ns, Liberty's).
+# CLK: 1 MHz, gated by EN at this block's entry (the kit's clock gate u_en_cg; held low in shutdown);
+# its edge from the chip's clock buffer, 0.5 ns (units: ns, Liberty's).
 # The uncertainty is split: a bare set_clock_uncertainty applies to hold as well as setup. Given so
 # (0.5 ns at both), it asked every flop-to-flop path for 0.5 ns of hold beyond the routed tree's own
 # skew, and the flow's repair (HOLD_SLACK_MARGIN 0.25 on top) met it with 58 sg13g2_dlygate4sd3_1
@@ -43,9 +43,9 @@ set_max_delay 10.0 -to [get_ports READY]
 set_input_delay [expr {0.2 * $clk_period}] -clock CLK [get_ports RST_N]
 
 # EN (ENB from meiba_ctl) is an asynchronous input into the reset logic (reset = RST_N AND EN): its
-# fall resets every flop at once; its release can't be timed against CLK, since meiba_ctl starts the
-# clock with EN itself (CLK AND EN), so the first edge may come with the release or at any time after
-# it. In reset every flop's next value is its reset value, the synchronisers' first flops (m1, k1)
+# fall resets every flop at once; its release can't be timed against CLK, since the entry gate
+# u_en_cg starts the clock with EN itself, so the first edge may come with the release or at any time
+# after it. In reset every flop's next value is its reset value, the synchronisers' first flops (m1, k1)
 # apart, so an edge anywhere within the release's spread moves nothing; the release is held short,
 # 10 ns from the pin to every flop's reset pin (and so to HOLD and READY through them), so that it is
 # over long before the clock's next edge

@@ -99,7 +99,20 @@ foreach reg [all_registers -edge_triggered] {
 }
 set gate_setup 1e30
 set gate_hold 1e30
+# u_en_cg, the entry gate, takes the asynchronous EN pin (ENB) on its enable: its latch samples EN
+# while CLK is low, so an EN change near CLK's rise gives or withholds one whole pulse, and every flop
+# is in reset until EN has risen (the SDC holds EN's release short). Its enable has no clock to be
+# timed against; it is reported, not timed. Every other gate's enable is timed.
+set timed_gates {}
 foreach g $gates {
+  if { [string match *u_en_cg* $g] } {
+    puts "clock gate $g: enable from the asynchronous EN pin, not timed (latch-based gate)"
+  } else {
+    lappend timed_gates $g
+  }
+}
+if { [llength $timed_gates] == [llength $gates] } { error "sta.tcl: the entry clock gate u_en_cg is missing" }
+foreach g $timed_gates {
   set pin [get_pins $g/GATE]
   report_checks -path_delay min_max -to $pin -format full_clock_expanded
   set ps [get_property $pin slack_max]
@@ -113,7 +126,7 @@ foreach g $gates {
 # unconstrained
 set unc 0
 set gate_pins {}
-foreach g $gates { lappend gate_pins [get_pins $g/GATE] }
+foreach g $timed_gates { lappend gate_pins [get_pins $g/GATE] }
 set endpoints [concat [get_pins -of_objects [all_registers] -filter "direction == input"] $gate_pins [all_outputs]]
 foreach p $endpoints {
   if { [get_property $p slack_max] == "INF" } {

@@ -2,8 +2,8 @@
 // meiba_seq: the mode sequencer of the MEIBA buffer (hand-written, synthesisable SystemVerilog).
 //
 // Ports
-//   CLK     1 MHz; meiba_ctl gates it by EN before it arrives (CLKI = CLK AND EN), so it is held low
-//           in shutdown
+//   CLK     1 MHz; gated by EN at the entry (the kit's clock gate u_en_cg) before every flop and the
+//           inner clock gate, so that nothing here toggles in shutdown
 //   RST_N   asynchronous reset, active low
 //   EN      1 on, 0 shutdown (ENB from meiba_ctl), asynchronous; low, it resets every flop as RST_N
 //           low does
@@ -17,7 +17,7 @@
 // Behaviour
 //   - Reset is RST_N AND EN. At reset BFAST, CFAST and READY fall and HOLD rises at once, with no
 //     clock: the low-power mode applied, the output held. While EN is low the clock is stopped as
-//     well (in meiba_ctl) and every flop is held in reset; in that state each flop's next value is
+//     well (u_en_cg, at the entry) and every flop is held in reset; in that state each flop's next value is
 //     its reset value, the synchronisers' first flops (m1, k1) apart, so a runt clock edge at EN's
 //     change moves nothing.
 //   - The wake, after reset: while HOLD stands, the state machine below moves BFAST and CFAST to the
@@ -100,13 +100,19 @@ module meiba_seq #(
   // the output is held until the hold count has ended
   assign HOLD = ~released;
 
+  // the clock at the entry, stopped while EN is low (X1): the kit's latch-based gate, whose latch is
+  // transparent while CLK is low, so that an EN change never cuts a clock pulse short; a gated cell
+  // here and not an AND in meiba_ctl keeps the gating digital in the d_cosim view too
+  wire cki;
+  sg13g2_lgcp_1 u_en_cg (.GCLK(cki), .CLK(CLK), .GATE(EN));
+
   // the clock of every register but the synchronisers, stopped while nothing can move
   wire idle = released & done & k2 & in_final & ~(tgt ^ m2);
   wire clk_en = ~idle;
   wire gclk;
-  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(CLK), .GATE(clk_en));
+  sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(cki), .GATE(clk_en));
 
-  always_ff @(posedge CLK or negedge arst_n) begin
+  always_ff @(posedge cki or negedge arst_n) begin
     if (!arst_n) begin
       m1 <= 1'b0; m2 <= 1'b0;
       k1 <= 1'b0; k2 <= 1'b0;

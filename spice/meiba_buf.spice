@@ -3,13 +3,13 @@
 * mode sequencer rtl/meiba_seq.sv.
 * Ports: VDD VSS IN OUT IREF MODE CLK RST_N READY EN
 *   MODE   1 = fast, 0 = low power; CMOS levels, asynchronous, keeper pull-down inside meiba_ctl
-*   CLK    1 MHz; gated by EN in meiba_ctl before the sequencer's clock tree (CLKI)
+*   CLK    1 MHz; gated by EN at the sequencer's entry (the kit's clock gate) before its clock tree
 *   RST_N  asynchronous reset to low power (READY low, the output held until the wake's count)
 *   READY  1 once the applied mode has settled; 0 at once when MODE differs from the applied mode
 *   EN     1 on, 0 shutdown; CMOS levels, asynchronous, keeper pull-down inside meiba_ctl (a pin
 *          floating from power-up shuts the buffer down). EN low: ENB (meiba_ctl, no clock) cuts the
 *          core's bias, IREF's gate line with it, so meiba_biasok's branch too; the sequencer is held in
-*          reset with its clock stopped, so BFAST, CFAST and READY fall at once and HOLD rises at once:
+*          reset with its clock stopped at its entry, so BFAST, CFAST and READY fall at once and HOLD rises at once:
 *          X at VDD, MON's gates at VSS, Y and D at VSS, OUT high-impedance. The wake: EN's rise brings
 *          the bias back with HOLD high; the sequencer moves BFAST and CFAST to the mode MODE asks and
 *          clears HOLD a count after the synchronised BIASOK; READY's settling count starts there.
@@ -22,9 +22,9 @@
 *   build/seqtl/meiba_seq.spice   the flow's routed netlist over the kit's standard-cell SPICE, at
 *                                 transistor level (`make seqtl`): the iq bench, which counts its current.
 .subckt meiba_buf VDD VSS IN OUT IREF MODE CLK RST_N READY EN
-xctl  VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST EN CLK ENB CLKI meiba_ctl
+xctl  VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST EN ENB meiba_ctl
 xbok  VDD VSS IREF BFAST BIASOK meiba_biasok
-xseq  BSEQ BIASOK CSEQ CLKI ENB HOLD MODEI READY RST_N VDD VSS meiba_seq
+xseq  BSEQ BIASOK CSEQ CLK ENB HOLD MODEI READY RST_N VDD VSS meiba_seq
 xcore VDD VSS IN OUT OUT IREF BFAST CFAST ENB HOLD meiba_core
 * estimated wire loads: the control lines run from meiba_ctl and the sequencer across the core to its
 * switches

@@ -8,9 +8,9 @@ T {meiba_ctl: the mode pins' buffers. MODE (its keeper holds a floating pin low:
 MODEI for the sequencer (rtl/meiba_seq.sv); the sequencer's BSEQ and CSEQ are buffered into BFAST and CFAST
 (1 = fast), which drive the core's switch gates. EN (1 on, 0 shutdown; its keeper holds a floating pin low:
 shutdown) is buffered at once, with no clock, into ENB (1 = bias on) for the core's bias-cut and hold switches
-and the sequencer's EN; CLKI = CLK AND ENB is the sequencer's clock, stopped low in shutdown.
-Ports: VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST EN CLK ENB CLKI.
-Buffer level, outside the drawn core (a schematic): the wire-load estimates on MN, BN, CN, EN1 and CKN stay.} -450 -1100 0 0 0.3 0.3 {}
+and the sequencer's EN (which also stops the sequencer's clock at its entry).
+Ports: VDD VSS MODE BSEQ CSEQ MODEI BFAST CFAST EN ENB.
+Buffer level, outside the drawn core (a schematic): the wire-load estimates on MN, BN, CN and EN1 stay.} -450 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -450 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -450 -100 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -450 -550 0 0 {name=p3 lab=MODE}
@@ -20,11 +20,9 @@ C {opin.sym} 320 -550 0 0 {name=p6 lab=MODEI}
 C {opin.sym} 970 -550 0 0 {name=p7 lab=BFAST}
 C {opin.sym} 1620 -550 0 0 {name=p8 lab=CFAST}
 C {ipin.sym} 1750 -550 0 0 {name=p9 lab=EN}
-C {ipin.sym} 2650 -550 0 0 {name=p10 lab=CLK}
 C {opin.sym} 2520 -550 0 0 {name=p11 lab=ENB}
-C {opin.sym} 3220 -550 0 0 {name=p12 lab=CLKI}
-N -450 -900 3220 -900 {}
-N -450 -100 3220 -100 {}
+N -450 -900 2520 -900 {}
+N -450 -100 2520 -100 {}
 T {MK: keeper, NMOS 0.15u/10u from MODE to VSS,
 its gate on MN (high only while MODE reads low).
 MODE low: MK on (2.3 uA sat. at tt) holds it low,
@@ -152,8 +150,8 @@ its level follows the pin's own leakage.
 Simulated as MODE's, same bench and runs,
 tt / slow / fast: EN held high via 1 kohm: 0.033
 / 0.0007 / 1.7 nA from its source; floating from
-power-up: 0.19 / 0.06 / 1.4 mV at 100 us, ENB and
-CLKI low from the ramp's end while CLK runs;
+power-up: 0.19 / 0.06 / 1.4 mV at 100 us, ENB
+low from the ramp's end;
 ENB follows EN driven via 1 kohm in 2.6 / 3.5 /
 2.2 ns.} 1760 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -350 0 1 {name=MKE l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -195,56 +193,8 @@ N 2420 -450 2450 -450 {}
 N 2450 -450 2450 -100 {}
 N 2380 -650 2380 -450 {}
 N 2420 -550 2520 -550 {}
-T {CW4-5: estimated wire
-loads, 5 fF each} 2330 -300 0 0 0.2 0.2 {}
+T {CW4: estimated wire
+load, 5 fF} 2330 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2310 -350 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
 N 2310 -380 2310 -550 {}
 N 2310 -320 2310 -100 {}
-T {CLKI = CLK AND ENB: NAND2 (series NMOS 2x,
-so its pull-down matches a minimum inverter;
-CLK's device next to the output, ENB's at VSS),
-then a minimum inverter into the sequencer's
-clock input (~10 fF). ENB low: CKN held high,
-CLKI low; CLK sees only its two gates.
-EN high: CLKI follows CLK in 0.35 / 0.55 /
-0.24 ns, tt / slow / fast (same runs).} 2620 -1080 0 0 0.2 0.2 {}
-N 2480 -750 2480 -550 {}
-N 2480 -550 2480 -300 {}
-N 2480 -300 2780 -300 {}
-N 2480 -750 2930 -750 {}
-N 2930 -750 2930 -650 {}
-N 2650 -550 2780 -550 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -650 0 0 {name=MPG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -650 0 0 {name=MPG2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -450 0 0 {name=MNG1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MNG2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2780 -650 2780 -450 {}
-N 2820 -680 2820 -900 {}
-N 2820 -650 2850 -650 {}
-N 2850 -650 2850 -900 {}
-N 2970 -680 2970 -900 {}
-N 2970 -650 3000 -650 {}
-N 3000 -650 3000 -900 {}
-N 2820 -620 2820 -480 {}
-N 2970 -620 2970 -550 {}
-N 2820 -420 2820 -330 {}
-N 2820 -270 2820 -100 {}
-N 2820 -450 2850 -450 {}
-N 2850 -450 2850 -100 {}
-N 2820 -300 2850 -300 {}
-N 2820 -550 3080 -550 {}
-C {lab_wire.sym} 3040 -550 0 0 {name=l6 sig_type=std_logic lab=CKN}
-C {sg13g2_pr/cap_cpara.sym} 3010 -350 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-N 3010 -380 3010 -550 {}
-N 3010 -320 3010 -100 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -650 0 0 {name=MPG3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -450 0 0 {name=MNG3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3120 -680 3120 -900 {}
-N 3120 -620 3120 -480 {}
-N 3120 -420 3120 -100 {}
-N 3120 -650 3150 -650 {}
-N 3150 -650 3150 -900 {}
-N 3120 -450 3150 -450 {}
-N 3150 -450 3150 -100 {}
-N 3080 -650 3080 -450 {}
-N 3120 -550 3220 -550 {}

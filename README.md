@@ -24,8 +24,8 @@ edges; Cc in series with Rc runs from OUT to Y.
  |ratio |  +-----------+     | MA6 under  |                       +------+  |
  |per   |--VCN (cascodes)    | MA5 (VCP)  |    meiba_comp: Cc + Rc from OUT to Y
  |mode  |--VCP-------------->+------------+    (Cc_LP and Rc_LP switched by CFAST)
- +------+ <- BFAST, CFAST <- meiba_ctl <- BSEQ, CSEQ <- rtl/meiba_seq.sv <- MODEI, BIASOK, CLKI, RST_N, ENB
-    ^ ENB (bias on), HOLD (output held) <- meiba_ctl (EN, CLK -> ENB, CLKI) and rtl/meiba_seq.sv (HOLD)
+ +------+ <- BFAST, CFAST <- meiba_ctl <- BSEQ, CSEQ <- rtl/meiba_seq.sv <- MODEI, BIASOK, CLK, RST_N, ENB
+    ^ ENB (bias on) <- meiba_ctl <- EN;  HOLD (output held) <- rtl/meiba_seq.sv
                                                            (READY out; BIASOK from meiba_biasok on IREF)
 ```
 
@@ -38,7 +38,7 @@ so that the change into low power stays within 45 mV.
 
 Shutdown (stage 4b): EN low (a pin floating from power-up reads low through its keeper) cuts the
 core's bias at once through ENB (IREF's gate line to VSS, VBP to VDD, VCN to VSS), stops the
-sequencer's clock in meiba_ctl (CLKI) and resets the sequencer, which drops BFAST, CFAST and READY and
+sequencer's clock at its entry (the kit's clock gate) and resets the sequencer, which drops BFAST, CFAST and READY and
 raises HOLD at once: X at VDD, MON's gates at VSS with MONB's switch MSS open, Y and D riding on OUT,
 OUT high-impedance. At EN's rise the bias returns with HOLD high, Y tied to D; the sequencer moves
 BFAST and CFAST to the mode that MODE asks (CFAST first), clears HOLD a wake count after the
@@ -60,9 +60,9 @@ a settling count later (doc/datasheet.md, Shutdown and wake).
 | `layout/meiba_core.tcl` | the core drawn in Magic Tcl with the kit's device generators (hand-written; `make layout`) |
 | `layout/layout.mk`, `layout/plot_layout.py` | the layout's make rules (GDS, EXTBlock over the rppd, LVS netlist) and the script that generated `doc/layout.png` |
 | `layout/rules/own_rules.py` | the project's own measurement of two kit rules, LU.b and the wide-metal spacing, on the built layout |
-| `benches/*.sp` | plain ngspice decks, one per bench: loopgain, drive, iq, seq_iq, levels, noise, thd, offset, follow, rnoise, biasok, pins (MODE's and EN's pins and keepers, meiba_ctl alone: current when held high, level when floating from power-up, MODEI and ENB following a driver through 1 kohm, CLKI following CLK with EN high and held low with EN low), off (the buffer in shutdown, OUT held at 0 V, 0.25 V and VDD: supply and OUT currents), wake (EN's rise to READY: OUT's excursion, READY's margin and error), psrr (OUT against a tone on VDD, the core alone; its curve in psrr_curve.dat); iq, seq_iq and off take the sequencer at transistor level (`build/seqtl`) |
+| `benches/*.sp` | plain ngspice decks, one per bench: loopgain, drive, iq, seq_iq, levels, noise, thd, offset, follow, rnoise, biasok, pins (MODE's and EN's pins and keepers, meiba_ctl alone: current when held high, level when floating from power-up, MODEI and ENB following a driver through 1 kohm), off (the buffer in shutdown, OUT held at 0 V, 0.25 V and VDD: supply and OUT currents), wake (EN's rise to READY: OUT's excursion, READY's margin and error), psrr (OUT against a tone on VDD, the core alone; its curve in psrr_curve.dat); iq, seq_iq and off take the sequencer at transistor level (`build/seqtl`) |
 | `benches/thd.tcl`, `benches/settle.tcl`, `benches/wave.tcl` | the THD measurement (DFT over whole periods), the 1 % settling measurement, and the waveform reader they share |
-| `signoff/meiba.toml` | kind models: every locked row (`meiba.limits.toml`, the lock's copy) and the project's rows, on the extracted core, among them MODE's pin (mode_high_current, mode_float_level, mode_float_reads_low, mode_follow; bench pins) and the stretch PSRR rows (psrr_1k_fast, psrr_1k_lp, psrr_100k_fast; bench psrr), stage 4's rest-current and mode-change rows (iq_fast_aim, iq_fast_corners, iq_lp_aim, glitch_to_fast, glitch_to_lp), stage 4b's EN pin rows (en_high_current, en_float_level, en_float_reads_low, en_follow, clki_follow, clki_gated), shutdown rows (iq_off, off_leak and their stretch copies at every corner) and wake rows (wake_excursion, wake_ready_margin, wake_ready_err, each per mode); the model, logic and flow command benches; four planted faults |
+| `signoff/meiba.toml` | kind models: every locked row (`meiba.limits.toml`, the lock's copy) and the project's rows, on the extracted core, among them MODE's pin (mode_high_current, mode_float_level, mode_float_reads_low, mode_follow; bench pins) and the stretch PSRR rows (psrr_1k_fast, psrr_1k_lp, psrr_100k_fast; bench psrr), stage 4's rest-current and mode-change rows (iq_fast_aim, iq_fast_corners, iq_lp_aim, glitch_to_fast, glitch_to_lp), stage 4b's EN pin rows (en_high_current, en_float_level, en_float_reads_low, en_follow), shutdown rows (iq_off, off_leak and their stretch copies at every corner) and wake rows (wake_excursion, wake_ready_margin, wake_ready_err, each per mode); the model, logic and flow command benches; four planted faults |
 | `signoff/meiba_core.toml` | kind analog: the drawn core's DRC, LVS, extraction, one UGF row and the layout fault |
 | `signoff/meiba_crossings.toml` | the crossing cases that CI keeps, and THD at the N/P skew corners (thd_skew at sf and fs, 1.08 V, -20 C, gating; thd_skew_hot at 1.32 V, 85 C, printed); `signoff/outside/crossings.toml` is the whole crossings run (`make crossings`, not in CI) |
 | `signoff/pending` | the one list of what is not met or not built |

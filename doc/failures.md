@@ -422,3 +422,19 @@ Seen: LVS counted 40 NMOS in the layout against 41 in the leaves, VCN unmatched 
 signoff/meiba_core.toml --only drc,lvs,pex while stage 4b was drawn).
 Cause: the layout was drawn from a device list written before MVCN joined meiba_bias (F18).
 Fix: MVCN drawn beside MOFF on ENBN; LVS then matched.
+
+## F20. A transistor clock gate in meiba_ctl made every whole-buffer bench four to five times slower
+Seen: the first cut of X1's fix gated CLK in meiba_ctl (CLKI = CLK AND ENB, a NAND2 and an inverter,
+schematic) before the sequencer. The drive bench at tt then took 129 s against 25 s on commit 71ed3b7
+(signoff sim, extracted + schematic); `make test` (the first run of stage 4b, stopped) spent 16 to 20
+minutes on each low-power follow run and 8 on each fast one. ngspice's accounting over 60 us of drive:
+10,002 time points and 2,336 rejected against 3,258 and 181; with the gate's two cells replaced by a
+wire, 3,516 and 227.
+Cause: each CLK edge, twice a microsecond in every bench, now switched two transistor gates with
+femtofarad nodes into d_cosim's input bridge: some 40 time points an edge, and Newton failures there.
+Looser charge tolerance (chgtol 1e-13) halved it; edge rates and added node capacitance did not help.
+Fix: the gate moved into the sequencer, as the plan allows: the kit's latch-based clock gate
+sg13g2_lgcp_1 at its entry with EN on its gate (rtl/meiba_seq.sv, u_en_cg), before every flop and the
+inner gate. In the d_cosim view the gating is digital; at transistor level (the iq and off benches)
+it is the routed cell. meiba_ctl keeps EN's keeper and ENB; its rows clki_follow and clki_gated went
+with the gate.
