@@ -57,9 +57,10 @@ grid.
 | OUT | out | output; loads returned to 0.25 V: 100 ohm to 1 Mohm, 5 to 300 pF in fast mode, 7 kohm and up in low power |
 | IREF | in | bench reference, 5 uA into the pin (one NMOS Vgs above VSS). It has its own source and is not in Iq. |
 | MODE | in | 1 fast, 0 low power. CMOS levels, asynchronous. A keeper (MK in meiba_ctl, on only while MODE reads low) holds a floating pin low: low power. Held high through 1 kohm, the pin draws 0.033 nA at tt, 1.7 nA worst (fast); floating from power-up it settles to 1.4 mV worst; MODEI follows a driver through 1 kohm within 3.5 ns (slow). Run K, schematic. While VDD is still below about 0.7 V, a floating pin that starts at 0.25 V (a leak to the load return) reads high for a moment (MODEI up to 0.65 V at slow); it reads low from the end of the 5 us ramp, so RST_N should hold the sequencer until then (the benches release it at 6 us). |
-| CLK | in | 1 MHz, always on (the sequencer's clock) |
-| RST_N | in | asynchronous reset, active low: low-power mode at once, READY low |
-| READY | out | 1 once the applied mode has settled; falls at once, with no clock edge, when MODE differs from the applied mode. Also falls at reset, and when IREF is lost. |
+| CLK | in | 1 MHz (the sequencer's clock); stopped at the sequencer's entry by the kit's clock gate while EN is low |
+| RST_N | in | asynchronous reset, active low: low-power mode at once, READY low, the output held (HOLD) until the wake's count after RST_N's release, as after EN's rise |
+| EN | in | 1 on, 0 shutdown. CMOS levels, asynchronous. A keeper (MKE in meiba_ctl, as MODE's: on only while EN reads low) holds a floating pin low: **a pin floating from power-up shuts the buffer down**. A pin driven high and then left floating is not pulled down by the keeper (off while EN reads high): it keeps its level until its own leakage moves it (not simulated). Held high through 1 kohm, the pin draws {{en_high_current}}; floating from power-up it settles to {{en_float_level}} (run H, schematic leaf). |
+| READY | out | 1 once the applied mode has settled; falls at once, with no clock edge, when MODE differs from the applied mode. Also falls at reset, in shutdown, and when IREF is lost. |
 
 Inside the drawn core, INN is a sense pin of its own beside OUT. meiba_buf joins it to OUT, which
 makes the unity-gain follower.
@@ -176,6 +177,65 @@ At the crossings of the ranges kept in CI (signoff/meiba_crossings.toml, run G),
 
 The whole crossings record is doc/crossings.md.
 
+## Operating modes
+
+| mode | EN | MODE | bias | OUT | supply current at tt (run H) |
+|---|---|---|---|---|---|
+| fast | 1 | 1 | strong inversion | driven, 100 ohm to 1 Mohm | {{iq_fast}} |
+| low power | 1 | 0 | subthreshold | driven, 7 kohm and up | {{iq_lp}} |
+| shutdown | 0 | either | cut | high-impedance | {{iq_off}} |
+
+## Shutdown and wake (stage 4b)
+
+**Shutdown.** EN low, through meiba_ctl at once with no clock (ENB):
+- the core's bias is cut: IREF's gate line to VSS (every NMOS mirror off, meiba_biasok's branch with
+  them; a present IREF's 5 uA goes to VSS), VBP to VDD, VCN to VSS;
+- the sequencer is reset and its clock stopped at its entry (the kit's clock gate): BFAST, CFAST and
+  READY fall and HOLD rises at once;
+- HOLD holds the output: X at VDD (MOP off), MON's gate line and GB at VSS with MONB's drain switch
+  open (MON off), Y and D riding on OUT, so that neither floats and Cc holds no charge;
+- OUT is high-impedance. IREF may stay present or be absent.
+
+| figure (run H, extracted + schematic + routed: the sequencer at transistor level) | tt | slow | fast (85 C) | limit |
+|---|---|---|---|---|
+| iq_off: VDD and every pin's source (MODE, EN, CLK running at 1 MHz, RST_N, IN), IREF excluded; the largest over OUT at 0 V, 0.25 V and VDD | {{iq_off_tt}} | {{iq_off_slow}} | {{iq_off_fast}} | 0.1 uA at tt |
+| off_leak: current into OUT held at 0 V, 0.25 V or VDD, the largest | {{off_leak_tt}} | {{off_leak_slow}} | {{off_leak_fast}} | 0.1 uA at tt |
+
+At the fast corner (ff, 85 C) both are leakage of the wide output devices and the standard cells:
+printed, not met (pending).
+
+**The wake.** EN's rise brings the bias back at once with HOLD high, and Y tied to D: D and Y move
+from OUT's level to the mirror's own. The sequencer moves BFAST and CFAST to the mode that MODE asks
+(CFAST first), so that the output is released in the target mode and never passes through the open
+jump into fast mode; it clears HOLD 8 (fast) or 40 (low power) clocks after the synchronised BIASOK,
+with the state final for MODE. At HOLD's fall Y rejoins MON's gates with its tie to D open, and X is
+released last, with D - Y near 0; MONB's drain switch closes at a release into fast mode (into low
+power it stays open, MONB's gate being at VSS, until BFAST first rises). READY's settling count (12
+or 240 clocks) starts at HOLD's fall.
+
+Wake bench (EN's rise to READY), run H, extracted + schematic (the sequencer's RTL through d_cosim).
+Loads to 0.25 V; IN at 0.15 and 0.35 V; low power at 0 and 70 C:
+
+| row | limit | tt | worst (where) |
+|---|---|---|---|
+| wake_excursion_fast: how far OUT leaves the span between its level at EN's rise and IN, 100 ohm with 5 pF and 1 kohm with 300 pF | 50 mV | {{wake_excursion_fast_tt}} | {{wake_excursion_fast_w}} |
+| wake_excursion_lp: the same, 7 kohm with 300 pF, 1 Mohm with 5 pF and with 300 pF | 50 mV | {{wake_excursion_lp_tt}} | {{wake_excursion_lp_w}} |
+| wake_ready_margin_fast: READY's count (HOLD's fall to READY) over OUT's settling within 1 mV from HOLD's fall | >= 2 | {{wake_ready_margin_fast_tt}} | {{wake_ready_margin_fast_w}} |
+| wake_ready_margin_lp | >= 2 | {{wake_ready_margin_lp_tt}} | {{wake_ready_margin_lp_w}} |
+| wake_ready_err_fast: \|OUT - IN\| at READY's rise | 5 mV | {{wake_ready_err_fast_tt}} | {{wake_ready_err_fast_w}} |
+| wake_ready_err_lp | 5 mV | {{wake_ready_err_lp_tt}} | {{wake_ready_err_lp_w}} |
+
+From EN's rise, READY comes after about 28 us into fast mode and 282 us into low power (tt). The
+largest excursions are at 1 Mohm with 5 pF in low power, where OUT is high-impedance while held: Y
+moving from OUT's shut-down level to D's rest level moves OUT through Cc (16.5 pF against 5 pF), and
+the leakage that pulled OUT below 0.25 V in shutdown stops; and in fast mode at 1 kohm with 300 pF,
+IN = 0.35 V, the release's step overshoots (doc/failures.md F16 to F18).
+
+![Wake](plots/wake.png)
+
+The follow bench runs one shutdown and wake in each mode (EN low for 20 us, IN at 0.15 V), and its
+plateaus after the wake meet the follow rows.
+
 ## Mode changes and READY
 
 The sequencer (`rtl/meiba_seq.sv`, synthesisable SystemVerilog) works as follows:
@@ -200,11 +260,16 @@ The sequencer (`rtl/meiba_seq.sv`, synthesisable SystemVerilog) works as follows
     third smaller.
 - **BIASOK** comes from meiba_biasok. IREF's gate line is mirrored against a weak PMOS threshold and
   squared by inverters. It trips at 1.1 to 3.3 uA of IREF over both modes and the corners.
-- **Clock gating.** Once the applied mode is reached and counted (the count done, BIASOK's flops
-  high, the state final, the target equal to MODE's second flop), only the four synchroniser flops
-  are clocked; the other 15 take CLK through the kit's clock gate sg13g2_lgcp_1. No port behaves
-  otherwise: the logic bench's and reset test's logs are the same with and without the gate, and a
-  lockstep run of both RTLs on 20,000 random input changes saw no output differ.
+- **Clock gating.** CLK enters through the kit's clock gate sg13g2_lgcp_1 with EN on its enable,
+  so in shutdown nothing in the sequencer toggles. Once the applied mode is reached and counted (the
+  output released, the count done, BIASOK's flops high, the state final, the target equal to MODE's
+  second flop), only the four synchroniser flops are clocked; the other 16 take the clock through a
+  second such gate. No port behaves otherwise (stage 3's lockstep comparison of the RTL with and
+  without the inner gate; the logic bench and reset test run on the gated RTL).
+- **Reset and shutdown.** RST_N low or EN low resets every flop at once: BFAST, CFAST and READY fall
+  and HOLD rises. After the release, the wake's hold count runs first (8 clocks into fast mode, 40
+  into low power, after the synchronised BIASOK with the state final), then READY's settling count.
+  The logic bench counts every clock with BFAST 1 and CFAST 0 as a failure: 0 in run H.
 - **In simulation**, the transistor benches run this RTL through ngspice's d_cosim (Icarus) from
   power-up, with bridges that have the edges of the kit's sg13g2_buf_2. The iq bench takes instead
   the routed netlist at transistor level, each mode from its steady state (below).
@@ -303,13 +368,24 @@ Low power at 100 kHz, above its 40 kHz unity-gain frequency, has no row.
 
 ## THD
 
-THD at 20 kHz, 80 mV about 0.25 V, into 100 ohm, fast mode. Run G, extracted + schematic:
+THD at 20 kHz, 80 mV about 0.25 V, into 100 ohm, fast mode. Run H, extracted + schematic (stage 4b:
+the hold switches in the core); run G is stage 4's core:
 
-| corner | THD | run F |
-|---|---|---|
-| slow (the locked row) | -57.89 dB | -58.40 dB |
-| tt | -56.39 dB | -56.05 dB |
-| fast | -52.68 dB | -49.78 dB |
+| corner | THD (run H) | run G | run F |
+|---|---|---|---|
+| slow (the locked row) | {{thd_slow}} | -57.89 dB | -58.40 dB |
+| tt | {{thd_tt}} | -56.39 dB | -56.05 dB |
+| fast | {{thd_fast}} | -52.68 dB | -49.78 dB |
+| sf, 1.08 V, -20 C (row thd_skew, gating) | {{thd_sf_cold}} | -54.5 dB (review W1) | |
+| fs, 1.08 V, -20 C (row thd_skew, gating) | {{thd_fs_cold}} | | |
+| sf, 1.32 V, 85 C (thd_skew_hot, printed) | {{thd_sf_hot}} | -51.4 dB (review W1) | |
+| fs, 1.32 V, 85 C (thd_skew_hot, printed) | {{thd_fs_hot}} | -51.4 dB (review W1) | |
+
+The skew corners (typical passives, signoff/meiba_crossings.toml) show what the ss and ff corners
+hide: a class-AB stage's rest current and linearity follow the N/P balance. Into 100 ohm the loop is
+DC-gain-bound (review W1); stage 6 raises the loop gain there. The hold switches sit off the gain
+path: MONB's switch MSS above its drain, where the saturated MONB does not feel its 3 ohm (under the
+source it cost 0.26 dB at tt on the schematic, doc/failures.md F17).
 
 **The fast corner misses the -55 dB aim** (stretch). At ff and 85 C, Y rests near 0.20 V, too low for
 the mirror and its cascode to be saturated together (doc/failures.md F6). Stage 4's cascode bias
