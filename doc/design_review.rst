@@ -11,6 +11,14 @@ stage 4 (W1, W3 here; W2, W4 and W5 belong to stage 5) and the review of the pla
 
 Runs named here, all of 2026-12-25:
 
+- **Run H**: ``.ci/run`` (``make test``) on a clean clone of commit 1b1f51e with an empty HOME (stage
+  4b): ``signoff run signoff/meiba.toml`` 47 of 51 items passed, the open ones wake_excursion_lp and
+  glitch_to_lp (stage 4b) beside stage 4's two; make test stopped there. THD at the skew corners by
+  ``signoff sim signoff/meiba_crossings.toml thd`` on the same commit. Extracted core, meiba_ctl and
+  meiba_biasok schematics, the sequencer through d_cosim, or at transistor level in iq and off.
+- **Run I**: ``.ci/run`` on a clean clone of commit 1aaad00, the same circuit with stage 4b's pending
+  rows: the whole sign-off on each configuration (the redrawn core's LVS, the crossings, the faults).
+
 - **Run G**: ``make test`` on commit af7a3ca (stage 4): ``signoff run signoff/meiba.toml`` SIGNOFF
   OPEN, 37 of 39 rows met, the two open rows (iq_fast_aim, glitch_to_fast) on the pending list with
   their attempt records, the three planted faults caught; ``signoff run signoff/meiba_core.toml``
@@ -260,9 +268,9 @@ Runs named here, all of 2026-12-25:
        (MYO, MYD), X is held at VDD (MXH), MON's gates at VSS (MYZ, MGZ, the gate MGN/MGP open); at
        the wake the bias returns with HOLD high and Y tied to D, the sequencer clears HOLD a wake count
        after the synchronised BIASOK, and X is released last, with D - Y near 0 (F16).
-     - wake_excursion_fast {{wake_excursion_fast}}, wake_excursion_lp {{wake_excursion_lp}},
-       wake_ready_err {{wake_ready_err}}: run H
-     - {{U1_state}}
+     - wake_excursion_fast 40.0 mV worst (met), wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending),
+       wake_ready_err 2.64 mV worst: run H
+     - partly closed: the wake in order; the excursion at 1 Mohm with 5 pF in low power open
    * - U2
      - The named route to 175 uA (MON narrowed, the mirror widened) costs drive_sink, level_as or
        THD; a lower rest current lowers p2 at 300 pF.
@@ -321,8 +329,8 @@ Runs named here, all of 2026-12-25:
        in signoff/meiba_crossings.toml. The lever is the loop gain into 100 ohm, stage 6's work; the
        hold switches sit off the signal path's gain (MSS above MONB's drain, not under its source:
        F17).
-     - thd_skew {{thd_skew}}; thd_skew_hot {{thd_skew_hot}}: run H
-     - {{W1_state}}
+     - thd_skew -54.45 dB at sf and -56.75 dB at fs (1.08 V, -20 C; missed at sf, pending); thd_skew_hot -51.35 and -51.34 dB: run H
+     - open: stage 6 (the loop gain into 100 ohm)
    * - W3
      - pm_mixed_other (BFAST 1, CFAST 0) misses by design and stood in no pending row; nothing
        checked that the sequencer never enters that state.
@@ -331,7 +339,7 @@ Runs named here, all of 2026-12-25:
        failure every clock in which BFAST is 1 while CFAST is 0, over every case, the new ones of
        stage 4b among them (EN toggled during a mode change and while READY is low, EN low with
        BIASOK low, EN and MODE in the same clock, RST_N during the wake).
-     - logic_bench 0 failures (the count among them), run H; pm_mixed_other {{pm_mixed_other}}
+     - logic_bench 0 failures (the count among them), run H; pm_mixed_other -7.3 deg at fast
        (pending)
      - closed
    * - X1
@@ -342,8 +350,8 @@ Runs named here, all of 2026-12-25:
        EN's change moves anything. (A first cut gated it in meiba_ctl with a NAND; it slowed every
        whole-buffer bench fourfold: F20.) iq_off counts VDD and every pin's source with CLK running,
        the sequencer at transistor level (bench off).
-     - iq_off {{iq_off}} at tt (limit 0.1 uA); iq_off_corners {{iq_off_corners}}: run H
-     - {{X1_state}}
+     - iq_off 54.7 nA at tt (limit 0.1 uA); iq_off_corners 1.63 uA at the fast corner (85 C, stretch, pending): run H
+     - closed at tt
    * - X2
      - Waking into low power with Y at D's level and X at VDD, MON's always-on section pulls OUT
        down through the hold; a count from EN's rise can end before OUT recovers.
@@ -352,17 +360,17 @@ Runs named here, all of 2026-12-25:
        open and at VSS while HOLD stands, GB at VSS, MONB's drain switch MSS open: MON conducts
        nothing while X is held. READY's count starts at HOLD's fall. wake_excursion covers 7 kohm with
        300 pF, 1 Mohm with 5 pF and with 300 pF in low power.
-     - wake_excursion_lp {{wake_excursion_lp}}; wake_ready_margin_lp {{wake_ready_margin_lp}}: run H
-     - {{X2_state}}
+     - wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending); wake_ready_margin_lp 4.15 worst: run H
+     - partly closed: MON off while held; the excursion at 1 Mohm with 5 pF open (U1)
    * - X3
      - A wake into fast mode through low power inherits the open jump into fast mode.
      - serious
      - While HOLD stands the sequencer moves BFAST and CFAST to the mode that MODE asks (CFAST
        first), so that the output is released in the target mode; the logic bench checks that HOLD
        clears only with the state final for MODE.
-     - wake_excursion_fast {{wake_excursion_fast}} (100 ohm with 5 pF, 1 kohm with 300 pF, IN 0.15
+     - wake_excursion_fast 40.0 mV worst (met) (100 ohm with 5 pF, 1 kohm with 300 pF, IN 0.15
        and 0.35 V): run H
-     - {{X3_state}}
+     - closed
    * - X4
      - One core port can't order the wake: the bias must return at once on EN's rise while X stays
        held until a count after BIASOK.
@@ -379,7 +387,7 @@ Runs named here, all of 2026-12-25:
      - The pin table says so: a pin floating from power-up shuts the buffer down (rows en_float_level,
        en_float_reads_low); one driven high and then left floating keeps its level until its own
        leakage moves it (not simulated).
-     - en_high_current {{en_high_current}}, en_float_level {{en_float_level}}: run H
+     - en_high_current 1.73 nA worst (fast), en_float_level 1.4 mV worst: run H
      - closed
    * - M2
      - In shutdown D is undriven: a Y held at D's level floats with it.
@@ -387,5 +395,5 @@ Runs named here, all of 2026-12-25:
      - In shutdown Y rides on OUT (MYO) and D with it through HOLD's tie (MYD): neither floats, and Cc
        holds no charge that the wake must move (F16); the mirror's cascodes are cut (MVCN) so that D
        draws nothing from OUT (F18).
-     - off_leak {{off_leak}} at tt; wake_excursion_lp {{wake_excursion_lp}}: run H
-     - {{M2_state}}
+     - off_leak 42.6 nA at tt; wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending): run H
+     - closed

@@ -80,9 +80,12 @@ cparasitic).
 
 `make layout` builds `build/layout/meiba_core.gds` from `layout/meiba_core.tcl` (Magic, the kit's FET,
 MIM and rppd generators, plain paint; no router), drawn for the stage-4 leaves with their second step
-and the mode-change devices (commits a412f8f and 8f37d6f; MB1 shortened to 4.5u in 7c261e8, its DRC, LVS
-and extraction passing again in run G). 22,107 um2 (signoff's figure
-meiba_core.area_um2, `signoff run signoff/meiba_core.toml --only drc,lvs,pex` on commit acfa038),
+and the mode-change devices (commits a412f8f and 8f37d6f; MB1 shortened to 4.5u in 7c261e8), and for
+stage 4b's shutdown devices (commits f712061 to e9becd8: the bias cut MEI1/MEI2, MOFF, MVBP, MVCN in
+the bias row; MYD at the middle corridor's foot; MSS, MONB's 240u drain switch, beside MONB on SM, and
+MYO; the hold switches with GB's switch block in a row R3r right of CBAT; MSS's gate latch in a short
+row R3q above it). 22,107 um2 (signoff's figure meiba_core.area_um2, `signoff run
+signoff/meiba_core.toml --only drc,lvs,pex` on e9becd8: DRC clean, LVS 87 devices and 10 ports),
 154.3 x 143.3 um, most of it the compensation capacitors (the first stage-4 drawing, commit 50c20d6:
 22,967 um2).
 
@@ -120,9 +123,10 @@ meiba_core.area_um2, `signoff run signoff/meiba_core.toml --only drc,lvs,pex` on
 - Substrate ties within 20 um of every N+ area (`make check-rules` measures it), one VSS.
 - Extracted wiring capacitance, each net's capacitors to ground and couplings summed (`signoff
   extract signoff/meiba_core.toml meiba_core`, then `awk '/^Cw/{c[$2]+=$4; c[$3]+=$4} END{for (n in c)
-  print n, c[n]*1e15}' build/extracted/meiba_core.spice`, commit acfa038): Y 103.3 fF, X 47.2 fF,
-  D 65.0 fF, OUT 82.2 fF (the first stage-4 layout of commit 50c20d6, the same way: 104.4, 46.9, 64.7
-  and 90.1 fF; the stage-3 layout of commit 9a79b50: 104.6, 46.4, 64.7 and 88.6 fF).
+  print n, c[n]*1e15}' build/extracted/meiba_core.spice`, commit e9becd8): Y 112.3 fF, X 49.1 fF,
+  D 66.9 fF, OUT 165.1 fF (OUT's track runs over MSS, whose drain and source columns it couples to),
+  YM 29.3 fF, SM 149.9 fF, SQ 32.4 fF (stage 4's layout of commit acfa038: Y 103.3, X 47.2, D 65.0
+  and OUT 82.2 fF).
 
 Two kit rules are measured by the project's own script on the built layout, as the specification asks
 (`make check-rules`; tests `make test-rules`): `layout/rules/own_rules.py lu_b` grows each substrate
@@ -138,58 +142,61 @@ and on diagonals, plus unreadable inputs. On the core: 0 and 0.
 ## Results
 
 The datasheet, `doc/datasheet.md`, has every row with its typical and worst figure, its view and its
-run (with stage 3's figure beside it), the mode changes and READY's timing, the rest current with what
-it counts and the figures of merit, supply rejection, THD over the corners, the model's long THD record
-and the curves. In short, from run G (`make test` on commit af7a3ca, 2026-12-25, stage 4):
+run, the operating modes, shutdown and the wake, the mode changes and READY's timing, the rest current
+with what it counts and the figures of merit, supply rejection, THD over the corners and the skew
+corners, the model's long THD record and the curves. In short, from run H (`.ci/run`, that is
+`make test`, on a clean clone of commit 1b1f51e with an empty HOME, 2026-12-25, stage 4b) and run I
+(the same on commit 1aaad00, the same circuit, with the pending list for it: {{RUN_I}}):
 
-- `signoff run signoff/meiba.toml`: **SIGNOFF OPEN**.
+- `signoff run signoff/meiba.toml`: 47 of 51 items passed in run H; run I **SIGNOFF OPEN** with
+  them on the pending list.
   - Every locked row is met at every corner on the extracted core, with meiba_ctl, meiba_biasok and
     the sequencer around it (its RTL through d_cosim, or its routed netlist at transistor level in the
-    iq bench). 37 of 39 rows are met.
-  - The two open rows are stage 4's own aims, on the pending list with three attempt records each
-    (doc/attempts): the rest current's aim (iq_fast_aim, 175 uA at tt: 236.0 uA) and the jump at a
-    change into fast mode (glitch_to_fast, 50 mV: 117.6-119.8 mV).
-  - The four planted faults are caught: three in this configuration, one in meiba_core.toml.
-- `signoff run signoff/meiba_core.toml`: **SIGNOFF PASS** (the redrawn core: DRC, LVS, extraction,
-  ugf_core).
-- `signoff run signoff/meiba_crossings.toml`: **SIGNOFF PASS**.
+    iq and off benches).
+  - Open: stage 4's aims iq_fast_aim (236.0 uA at tt against 175) and glitch_to_fast (117.3-119.5 mV
+    against 50), with three attempt records each; stage 4b's wake_excursion_lp (70.3 mV worst, at
+    1 Mohm with 5 pF) and glitch_to_lp, met at 45.0 mV in stage 4 and now 65.5 mV worst: after a wake
+    into fast mode Cc_LP's plate keeps the held OUT's level (cause found, fix not built).
+  - The five planted faults are caught (four here, one in meiba_core.toml), among them the new
+    core_mss_gate_polarity (MONB's drain switch on the wrong latch output: off_leak 0.145 uA at tt).
+- `signoff run signoff/meiba_core.toml` (the redrawn core: DRC, LVS, extraction, ugf_core) and
+  `signoff run signoff/meiba_crossings.toml` (thd_skew open: -54.45 dB at sf, 1.08 V, -20 C, for
+  stage 6): run I.
 
-Views in the table: loop gain, noise and PSRR are the extracted core alone; drive, THD, follow, READY
-and the jumps are the extracted core with meiba_ctl and meiba_biasok as schematics and the sequencer's
-RTL through d_cosim; iq and the figures of merit take the sequencer at transistor level (its routed
-netlist) instead; model_settle and thd_model are the model against the extracted core; the flow line
-is the routed sequencer. Every figure is run G's; the last column is run F's.
+Views: loop gain, noise and PSRR are the extracted core alone; drive, THD, follow, READY, the jumps
+and the wake are the extracted core with meiba_ctl and meiba_biasok as schematics and the sequencer's
+RTL through d_cosim; iq, the shutdown figures and the figures of merit take the sequencer at
+transistor level (its routed netlist) instead; model_settle and thd_model are the model against the
+extracted core; the flow line is the routed sequencer. Every figure is run H's; the last column is
+run G's (stage 4).
 
-| figure | result | run F (stage 3) |
+| figure | result (run H) | run G (stage 4) |
 |---|---|---|
-| ugf_fast | 3.47 MHz worst (limit 1.5) | 3.60 MHz |
-| pm_fast | 53.3 deg worst (limit 45) | 56.7 deg |
-| pm_lp | 84.6 deg worst (limit 45) | 83.4 deg |
-| drive, source and sink | 1.066 mA worst (limit 1.0); 1.074 mA at ff, 1.08 V, 85 C | 1.070 mA |
-| iq at tt, VDD and the pins' sources, the sequencer at transistor level, IREF excluded | 236.0 uA fast (limit 340; aim 175), 4.77 uA low power (limit 6; aim 5) | 258.5 / 5.16 uA, VDD alone |
-| noise_fast | 22.86 nV/rtHz worst (limit 30) | 22.85 |
-| THD at 20 kHz, 80 mV, 100 ohm | -57.89 dB at slow (limit -55), -56.39 at tt, -52.68 at fast | -58.40, -56.05, -49.78 dB |
-| follow and ready, both modes | 2.39 mV worst (limit 5) | 1.93 mV |
-| READY after MODE's edge | 19.5 us (fast), 247.5 us (low power), at least 2x the settling | 19.5, 97.5 us |
-| OUT's jump at a mode change | 45.0 mV worst into low power (row 50 mV), 119.8 mV into fast mode (missed) | 159 / 124 mV |
-| PSRR at 1 kHz / 100 kHz, fast mode | -89.0 / -62.6 dB worst (aims -60 / -40) | |
-| model_settle | 10.11 % worst (limit 15) | 8.64 % |
-| thd_model | 0.99 dB worst (limit 3) | 1.31 dB |
-| logic bench and reset test | 0 failures, 0 unknown outputs | |
-| the sequencer's flow | setup slack 8.15 ns, hold slack 0.036 ns, 0 violations; no hold-delay cells, one clock gate over 15 of 19 flops | 8.64 / 0.22 ns, 58 hold-delay cells |
-| FOM_SS (UGF x 300 pF / rest power), tt | 4.43 MHz pF/uW (Paul et al. measured 23.81) | |
-| static current efficiency (1 mA / rest power), tt | 3.53 uA/uW (Paul et al. measured 8) | |
+| ugf_fast | 3.45 MHz worst (limit 1.5) | 3.47 MHz |
+| pm_fast | 53.05 deg worst (limit 45) | 53.3 deg |
+| pm_lp | 84.7 deg worst (limit 45) | 84.6 deg |
+| drive, source and sink | 1.066 mA worst (limit 1.0) | 1.066 mA |
+| iq at tt, VDD and the pins' sources, the sequencer at transistor level, IREF excluded | 236.0 uA fast (limit 340; aim 175), 4.77 uA low power (limit 6; aim 5) | 236.0 / 4.77 uA |
+| shutdown (EN low), CLK running: supply, and current into OUT at 0 V, 0.25 V and VDD | 54.7 nA and 42.6 nA at tt (rows 0.1 uA); 1.63 and 1.61 uA at the fast corner (85 C, stretch) | |
+| the wake, EN's rise to READY: OUT beyond the span from its level to IN | 40.0 mV worst into fast mode; into low power within 50 mV but at 1 Mohm with 5 pF (52.1-70.3 mV, missed) | |
+| the wake: READY's count over the settling, \|OUT - IN\| at READY | 17.7 / 4.15 worst (fast / low power, at least 2); 2.64 mV worst (limit 5) | |
+| noise_fast | 22.86 nV/rtHz worst (limit 30) | 22.86 |
+| THD at 20 kHz, 80 mV, 100 ohm | -57.83 dB at slow (limit -55), -56.31 at tt, -52.64 at fast; sf / fs at 1.08 V, -20 C: -54.45 (missed) / -56.75 dB | -57.89, -56.39, -52.68 dB |
+| follow and ready, both modes | 2.64 mV worst (limit 5) | 2.39 mV |
+| READY after MODE's edge | 19.5 us (fast), 247.5 us (low power), at least 2x the settling | the same |
+| OUT's jump at a mode change | 65.5 mV worst into low power (missed), 119.5 mV into fast mode (missed) | 45.0 / 119.8 mV |
+| PSRR at 1 kHz / 100 kHz, fast mode | -83.8 / -61.9 dB worst (aims -60 / -40) | -89.0 / -62.6 dB |
+| model_settle | 10.41 % worst (limit 15) | 10.11 % |
+| thd_model | 0.99 dB worst (limit 3) | 0.99 dB |
+| logic bench and reset test | 0 failures (no clock with BFAST 1 and CFAST 0), 0 unknown outputs | 0, 0 |
+| the sequencer's flow | setup slack 7.92 ns, hold slack 0.026 ns, 0 violations; 20 flops behind the entry clock gate (EN), 16 of them behind the inner gate too | 8.15 / 0.036 ns |
 
-Not met, and listed in `signoff/pending` with their figures:
-- **The rest current's aim**: 236.0 uA at tt against about 170 uA (row 175 uA): THD at tt, kept no
-  worse than stage 3's, binds every lower rest current (doc/failures.md F10).
-- **The jump into fast mode**: 117.6-119.8 mV (row 50 mV): MONB joins Y at BFAST's rise while Y sits
-  high (doc/failures.md F11).
-- **THD at the fast corner**: -52.68 dB (stretch aim -55; F6 has six attempts, stage 4 gained 2.9 dB).
-- **Noise**: 22.86 against the stretch aim of 20.
-- **The aux tail node's rest level**: 0.057 V at slow (stretch).
-- **The flow's chip-level density items**: 15, left to the chip's fill.
-- **The F5 stall's cause**: not found.
+Not met, and listed in `signoff/pending` with their figures and reasons: the two stage-4 aims above;
+wake_excursion_lp and glitch_to_lp (stage 4b); thd_skew at sf, 1.08 V, -20 C (stage 6); and the stretch
+figures: THD at the fast corner and the fast and hot skew crossings, noise 22.86 nV/rtHz, the aux tail
+node at 0.057 V at slow, the shutdown figures at 85 C, PSRR at 1 kHz in low power at the fast corner
+(-55.2 dB, cause not found), pm_mixed_other (the state never entered); the flow's chip-level density
+items; the F5 stall's cause.
 
 ## Tools
 

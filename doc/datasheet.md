@@ -12,10 +12,12 @@ carries the NMOS output gate Y to the PMOS output gate X, with gain. Both output
 
 Devices are sg13_lv MOS, cap_cmim and rppd only.
 
-This sheet is of stage 4 (run G): the rest current counted whole, the sequencer at transistor level
-and the pins' sources included; the rest current lowered from 258.5 to 236.0 uA (the product's aim of
-about 170 uA is not reached: below); a quiet change into low power (45 mV worst, from 159 mV); the
-change into fast mode still jumps 118-120 mV; supply rejection published; the core redrawn.
+This sheet is of stage 4b (run H): a shutdown mode with the pin EN (54.7 nA at tt, OUT
+high-impedance) and a wake in order (HOLD), on stage 4's buffer (run G: the rest current counted
+whole, 236.0 uA against the product's aim of about 170 uA; the change into fast mode still jumps
+118-120 mV). Open in this stage: the wake into low power at 1 Mohm with 5 pF (70.3 mV against 50),
+the change into low power after a wake (65.5 mV against 50, the cause found: below), and THD at sf,
+1.08 V, -20 C (-54.45 dB, stage 6).
 
 ## Where the figures come from
 
@@ -31,7 +33,8 @@ Every figure below names its **view** and its **run**:
 
 | run | what | where |
 |---|---|---|
-| Run G | `make test` on commit af7a3ca (2026-12-25), stage 4 | `signoff run signoff/meiba.toml`: SIGNOFF OPEN, 37 of 39 rows met, the two open rows (iq_fast_aim, glitch_to_fast) on the pending list with their attempt records; the three planted faults caught. `signoff run signoff/meiba_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, ugf_core, the layout fault). `signoff run signoff/meiba_crossings.toml`: SIGNOFF PASS. Every figure below is run G's unless it names another run. |
+| Run H | `.ci/run` (`make test`) on a clean clone of commit 1b1f51e with an empty HOME, 2026-12-25, stage 4b; the skew corners by `signoff sim signoff/meiba_crossings.toml thd` on the same commit | `signoff run signoff/meiba.toml`: 47 of 51 items passed; the open rows glitch_to_fast and iq_fast_aim (stage 4) and wake_excursion_lp and glitch_to_lp (stage 4b) are on the pending list. make test stopped there, so meiba_core.toml and meiba_crossings.toml were judged in run I. Every figure of this sheet's stage 4b sections and performance tables is run H's unless it names another run. |
+| Run G | `make test` on commit af7a3ca (2026-12-25), stage 4 | `signoff run signoff/meiba.toml`: SIGNOFF OPEN, 37 of 39 rows met, the two open rows (iq_fast_aim, glitch_to_fast) on the pending list with their attempt records; the three planted faults caught. `signoff run signoff/meiba_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, ugf_core, the layout fault). `signoff run signoff/meiba_crossings.toml`: SIGNOFF PASS. Stage 4's figures, where this sheet names run G. |
 | Run P2 | `make -j5 plots` on commit eeb0905 (its `make thd-long`: the model's long THD record) and `make plots` on 6c7c8b7 (the curves, from runs at tt on the same circuit) | the curves below |
 | Run F | `make test` on commit 5962a1b, stage 3 | the figures that stage 4 compares with |
 | Run S | `signoff sim signoff/meiba.toml seq_iq --corner tt` on commits afef346, f22c391 and a3030b4 (branch seqtl), and on a7f0dcb (19 flops: the 240-clock count) | the sequencer's own current before and after its clock gating |
@@ -59,7 +62,7 @@ grid.
 | MODE | in | 1 fast, 0 low power. CMOS levels, asynchronous. A keeper (MK in meiba_ctl, on only while MODE reads low) holds a floating pin low: low power. Held high through 1 kohm, the pin draws 0.033 nA at tt, 1.7 nA worst (fast); floating from power-up it settles to 1.4 mV worst; MODEI follows a driver through 1 kohm within 3.5 ns (slow). Run K, schematic. While VDD is still below about 0.7 V, a floating pin that starts at 0.25 V (a leak to the load return) reads high for a moment (MODEI up to 0.65 V at slow); it reads low from the end of the 5 us ramp, so RST_N should hold the sequencer until then (the benches release it at 6 us). |
 | CLK | in | 1 MHz (the sequencer's clock); stopped at the sequencer's entry by the kit's clock gate while EN is low |
 | RST_N | in | asynchronous reset, active low: low-power mode at once, READY low, the output held (HOLD) until the wake's count after RST_N's release, as after EN's rise |
-| EN | in | 1 on, 0 shutdown. CMOS levels, asynchronous. A keeper (MKE in meiba_ctl, as MODE's: on only while EN reads low) holds a floating pin low: **a pin floating from power-up shuts the buffer down**. A pin driven high and then left floating is not pulled down by the keeper (off while EN reads high): it keeps its level until its own leakage moves it (not simulated). Held high through 1 kohm, the pin draws {{en_high_current}}; floating from power-up it settles to {{en_float_level}} (run H, schematic leaf). |
+| EN | in | 1 on, 0 shutdown. CMOS levels, asynchronous. A keeper (MKE in meiba_ctl, as MODE's: on only while EN reads low) holds a floating pin low: **a pin floating from power-up shuts the buffer down**. A pin driven high and then left floating is not pulled down by the keeper (off while EN reads high): it keeps its level until its own leakage moves it (not simulated). Held high through 1 kohm, the pin draws 0.033 nA at tt, 1.73 nA worst (fast); floating from power-up it settles to 0.19 mV at tt, 1.4 mV worst (fast) (run H, schematic leaf). |
 | READY | out | 1 once the applied mode has settled; falls at once, with no clock edge, when MODE differs from the applied mode. Also falls at reset, in shutdown, and when IREF is lost. |
 
 Inside the drawn core, INN is a sense pin of its own beside OUT. meiba_buf joins it to OUT, which
@@ -108,37 +111,38 @@ Each leaf is drawn with wires. The SVGs are generated by `make schematic-svg`:
 | [meiba_ctl](schematics/meiba_ctl.svg) | the mode pins' buffers and MODE's keeper |
 | [meiba_biasok](schematics/meiba_biasok.svg) | the bias-present flag |
 
-## Performance: every row of the specification (run G)
+## Performance: every row of the specification (run H)
 
-Each row says whether it is locked (the specification's limits) or the project's own. Run F's figure
-(stage 3) is given where stage 4 moved it.
+Each row says whether it is locked (the specification's limits) or the project's own. Run H is
+stage 4b's buffer; its figures are within a few hundredths of run G's (stage 4) except where a row
+says otherwise. Run F's figure (stage 3) is given where stage 4 moved it.
 
 | row | limit | typical (tt) | worst (where) | run F worst | view |
 |---|---|---|---|---|---|
-| ugf_fast, follower into 300 pF | >= 1.5 MHz | 4.18 MHz | 3.47 MHz (slow) | 3.60 MHz | extracted |
-| pm_fast, 5 to 300 pF, 100 ohm to 1 Mohm | >= 45 deg | 54.3 deg | 53.3 deg (fast, 300 pF, 100 ohm) | 56.7 deg | extracted |
-| pm_lp, 5 to 300 pF, 7 kohm to 1 Mohm, 0 and 70 C | >= 45 deg | 86.0 deg | 84.6 deg (fast, 300 pF, 7 kohm, 70 C) | 83.4 deg | extracted |
+| ugf_fast, follower into 300 pF | >= 1.5 MHz | 4.17 MHz | 3.45 MHz (slow) | 3.60 MHz | extracted |
+| pm_fast, 5 to 300 pF, 100 ohm to 1 Mohm | >= 45 deg | 54.3 deg | 53.05 deg (fast, 300 pF, 100 ohm) | 56.7 deg | extracted |
+| pm_lp, 5 to 300 pF, 7 kohm to 1 Mohm, 0 and 70 C | >= 45 deg | 86.0 deg | 84.7 deg (fast, 300 pF, 7 kohm, 70 C) | 83.4 deg | extracted |
 | drive_source, 100 ohm, 10 to 100 us | >= 1.0 mA | 1.091 mA | 1.066 mA (slow) | 1.072 mA | extracted + schematic |
 | drive_sink, 100 ohm, 10 to 100 us | >= 1.0 mA | 1.088 mA | 1.075 mA (fast) | 1.070 mA | extracted + schematic |
 | iq_fast, VDD and the pins' sources, IREF excluded (tt only) | <= 340 uA | 236.0 uA | | 258.5 uA (VDD alone) | extracted + schematic + routed |
 | iq_lp, the same (tt only) | <= 6 uA | 4.77 uA | | 5.16 uA (VDD alone) | extracted + schematic + routed |
 | noise_fast at 100 kHz | <= 30 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted |
-| thd_fast, 20 kHz, 80 mV, 100 ohm (slow only) | <= -55 dB | | -57.89 dB (slow) | -58.40 dB | extracted + schematic |
+| thd_fast, 20 kHz, 80 mV, 100 ohm (slow only) | <= -55 dB | | -57.83 dB (slow) | -58.40 dB | extracted + schematic |
 | follow_tt, both modes | <= 5 mV | 0.21 mV fast, 1.31 mV low power | | | extracted + schematic |
 | follow_fast | <= 5 mV | 0.21 mV | 0.47 mV (fast) | 0.71 mV | extracted + schematic |
-| follow_lp, 0 and 70 C | <= 5 mV | 1.80 mV (70 C) | 2.39 mV (fast, 70 C) | 1.93 mV | extracted + schematic |
+| follow_lp, 0 and 70 C | <= 5 mV | 1.85 mV (70 C) | 2.64 mV (fast, 70 C) | 1.93 mV | extracted + schematic |
 | ready_fast: \|OUT-IN\| at READY's rise | <= 5 mV | 0.21 mV | 0.46 mV (fast) | 0.70 mV | extracted + schematic |
-| ready_lp: \|OUT-IN\| at READY's rise, 0 and 70 C | <= 5 mV | 1.80 mV (70 C) | 2.39 mV (fast, 70 C) | 1.93 mV | extracted + schematic |
-| follow_mismatch, 10 samples | <= 10 mV | | 2.12 mV | 1.44 mV | extracted + schematic |
-| iq_fast_mismatch, 10 samples at tt | <= 340 uA | 222.6 to 248.9 uA | 248.9 uA | 270.9 uA | extracted + schematic + routed |
-| model_settle: 1% settling, model against transistors | <= 15 % | 5.53 % | 10.11 % (fast) | 8.64 % | model against extracted |
+| ready_lp: \|OUT-IN\| at READY's rise, 0 and 70 C | <= 5 mV | 1.81 mV (70 C) | 2.38 mV (fast, 70 C) | 1.93 mV | extracted + schematic |
+| follow_mismatch, 10 samples | <= 10 mV | | 1.13 mV | 1.44 mV | extracted + schematic |
+| iq_fast_mismatch, 10 samples at tt | <= 340 uA | 221.6 to 249.2 uA | 249.2 uA | 270.9 uA | extracted + schematic + routed |
+| model_settle: 1% settling, model against transistors | <= 15 % | 5.71 % | 10.41 % (fast) | 8.64 % | model against extracted |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL, around the model |
 | logic_reset: X or Z outputs after reset | 0 | 0 | | | RTL |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | | 8.15 ns (slow) | 8.64 ns | routed |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | | 0.036 ns (fast) | 0.22 ns | routed |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | | 7.92 ns (slow) | 8.64 ns | routed |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | | 0.026 ns (fast) | 0.22 ns | routed |
 | flow_violations: router and DRC | 0 | | 0 (the density rules aside: below) | 0 | routed |
 | noise_fast_stretch (stretch) | <= 20 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted; **missed** |
-| offset_sigma, 30 samples, untrimmed (stretch) | <= 2 mV | 0.82 mV sigma | | 0.64 mV | extracted + schematic |
+| offset_sigma, 30 samples, untrimmed (stretch) | <= 2 mV | 0.69 mV sigma | | 0.64 mV | extracted + schematic |
 
 The project's own rows, in signoff/meiba.toml:
 
@@ -148,10 +152,10 @@ The project's own rows, in signoff/meiba.toml:
 | iq_fast_corners (stretch, printed at every corner) | <= 175 uA | 236.0 uA | 304.6 uA (fast); 177.1 uA at slow | extracted + schematic + routed; **missed** |
 | iq_lp_aim (stretch) | <= 5 uA | 4.77 uA | | extracted + schematic + routed |
 | glitch_to_fast: OUT's jump at a change into fast mode, IN 0.35 and 0.15 V, 1 kohm + 300 pF | <= 50 mV | 119.8 mV | 117.6 to 119.8 mV at every corner | extracted + schematic; **missed**, pending with three attempt records (doc/failures.md F11) |
-| glitch_to_lp: the same into low power, 7 kohm + 300 pF, 0 and 70 C | <= 50 mV | 40.9 mV (0 C) | 45.0 mV (fast, 0 C) | extracted + schematic |
+| glitch_to_lp: the same into low power, 7 kohm + 300 pF, 0 and 70 C | <= 50 mV | 58.9 mV (70 C) | 65.5 mV (fast, 70 C); run G 45.0 mV | extracted + schematic; **missed** since stage 4b (pending: after the follow bench's wake into fast mode, Cc_LP's plate sits at the held OUT's level, below) |
 | pm_mixed: BFAST 0, CFAST 1, the sequencer's mixed state | >= 45 deg | 84.8 deg | 83.4 deg (fast) | extracted |
-| pm_mixed_other: BFAST 1, CFAST 0, never entered (stretch, printed) | >= 45 deg | 0.3 deg | -7.8 deg (fast) | extracted; **unstable**, as expected |
-| thd_corners: THD at every corner (stretch) | <= -55 dB | -56.39 dB | -52.68 dB (fast; run F -49.78) | extracted + schematic; **missed** at fast |
+| pm_mixed_other: BFAST 1, CFAST 0, never entered (stretch, printed) | >= 45 deg | 0.9 deg | -7.3 deg (fast) | extracted; **unstable**, as expected |
+| thd_corners: THD at every corner (stretch) | <= -55 dB | -56.31 dB | -52.64 dB (fast; run F -49.78) | extracted + schematic; **missed** at fast |
 | thd_model: \|THD model - THD transistors\| | <= 3 dB | 0.99 dB | 0.99 dB (tt) | model against extracted |
 | biasok_fast / biasok_fast_starved: IREF at which BIASOK trips | 1 to 4 uA | | 2.67 uA (slow) / 1.57 uA (fast) | schematic leaf on the extracted core |
 | biasok_lp / biasok_lp_starved, 0 and 70 C | 1 to 4 uA | | 3.26 uA (fast, 0 C) / 1.12 uA (slow, 70 C) | schematic leaf on the extracted core |
@@ -165,9 +169,9 @@ The project's own rows, in signoff/meiba.toml:
 | mode_float_level: floating MODE at 100 us, VDD ramped in 5 us, 2 pF and 1 Gohm to 0.25 V | <= 0.1 V | | 1.4 mV (fast) | schematic leaf |
 | mode_float_reads_low: MODEI low from the ramp's end | 1 | 1 | 1 at every corner | schematic leaf |
 | mode_follow: MODEI within 50 ns of each edge of MODE driven through 1 kohm | 1 | 1 | 1 at every corner | schematic leaf |
-| psrr_1k_fast (stretch): 20 log10 \|v(out)/v(vdd)\| at 1 kHz, follower into 10 kohm and 30 pF | <= -60 dB | -93.9 dB | -89.0 dB (fast) | extracted |
-| psrr_1k_lp (stretch), 0 and 70 C | <= -60 dB | -68.0 dB (70 C) | -66.2 dB (fast, 70 C) | extracted |
-| psrr_100k_fast (stretch) | <= -40 dB | -63.0 dB | -62.6 dB (fast) | extracted |
+| psrr_1k_fast (stretch): 20 log10 \|v(out)/v(vdd)\| at 1 kHz, follower into 10 kohm and 30 pF | <= -60 dB | -94.7 dB | -83.8 dB (fast) | extracted |
+| psrr_1k_lp (stretch), 0 and 70 C | <= -60 dB | -65.3 dB (70 C) | -55.2 dB (fast, 70 C; run G -66.2) | extracted; **missed**, cause not found |
+| psrr_100k_fast (stretch) | <= -40 dB | -62.4 dB | -61.9 dB (fast) | extracted |
 
 At the crossings of the ranges kept in CI (signoff/meiba_crossings.toml, run G), with the extracted core:
 - ff at 1.08 V and 85 C: drive_sink 1.074 mA.
@@ -181,9 +185,9 @@ The whole crossings record is doc/crossings.md.
 
 | mode | EN | MODE | bias | OUT | supply current at tt (run H) |
 |---|---|---|---|---|---|
-| fast | 1 | 1 | strong inversion | driven, 100 ohm to 1 Mohm | {{iq_fast}} |
-| low power | 1 | 0 | subthreshold | driven, 7 kohm and up | {{iq_lp}} |
-| shutdown | 0 | either | cut | high-impedance | {{iq_off}} |
+| fast | 1 | 1 | strong inversion | driven, 100 ohm to 1 Mohm | 236.0 uA |
+| low power | 1 | 0 | subthreshold | driven, 7 kohm and up | 4.77 uA |
+| shutdown | 0 | either | cut | high-impedance | 54.7 nA |
 
 ## Shutdown and wake (stage 4b)
 
@@ -198,8 +202,8 @@ The whole crossings record is doc/crossings.md.
 
 | figure (run H, extracted + schematic + routed: the sequencer at transistor level) | tt | slow | fast (85 C) | limit |
 |---|---|---|---|---|
-| iq_off: VDD and every pin's source (MODE, EN, CLK running at 1 MHz, RST_N, IN), IREF excluded; the largest over OUT at 0 V, 0.25 V and VDD | {{iq_off_tt}} | {{iq_off_slow}} | {{iq_off_fast}} | 0.1 uA at tt |
-| off_leak: current into OUT held at 0 V, 0.25 V or VDD, the largest | {{off_leak_tt}} | {{off_leak_slow}} | {{off_leak_fast}} | 0.1 uA at tt |
+| iq_off: VDD and every pin's source (MODE, EN, CLK running at 1 MHz, RST_N, IN), IREF excluded; the largest over OUT at 0 V, 0.25 V and VDD | 54.7 nA | 12.8 nA | 1.63 uA | 0.1 uA at tt |
+| off_leak: current into OUT held at 0 V, 0.25 V or VDD, the largest | 42.6 nA | 0.8 nA | 1.61 uA | 0.1 uA at tt |
 
 At the fast corner (ff, 85 C) both are leakage of the wide output devices and the standard cells:
 printed, not met (pending).
@@ -218,12 +222,12 @@ Loads to 0.25 V; IN at 0.15 and 0.35 V; low power at 0 and 70 C:
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|
-| wake_excursion_fast: how far OUT leaves the span between its level at EN's rise and IN, 100 ohm with 5 pF and 1 kohm with 300 pF | 50 mV | {{wake_excursion_fast_tt}} | {{wake_excursion_fast_w}} |
-| wake_excursion_lp: the same, 7 kohm with 300 pF, 1 Mohm with 5 pF and with 300 pF | 50 mV | {{wake_excursion_lp_tt}} | {{wake_excursion_lp_w}} |
-| wake_ready_margin_fast: READY's count (HOLD's fall to READY) over OUT's settling within 1 mV from HOLD's fall | >= 2 | {{wake_ready_margin_fast_tt}} | {{wake_ready_margin_fast_w}} |
-| wake_ready_margin_lp | >= 2 | {{wake_ready_margin_lp_tt}} | {{wake_ready_margin_lp_w}} |
-| wake_ready_err_fast: \|OUT - IN\| at READY's rise | 5 mV | {{wake_ready_err_fast_tt}} | {{wake_ready_err_fast_w}} |
-| wake_ready_err_lp | 5 mV | {{wake_ready_err_lp_tt}} | {{wake_ready_err_lp_w}} |
+| wake_excursion_fast: how far OUT leaves the span between its level at EN's rise and IN, 100 ohm with 5 pF and 1 kohm with 300 pF | 50 mV | 40 mV | 40 mV (tt 1 kohm + 300 pF IN 0.35) |
+| wake_excursion_lp: the same, 7 kohm with 300 pF, 1 Mohm with 5 pF and with 300 pF | 50 mV | 62.4 mV (1 Mohm + 5 pF, 0 C, IN 0.15 V; **missed**) | 70.3 mV (slow 1 Mohm + 5 pF 0 C IN 0.15) **missed** (pending) |
+| wake_ready_margin_fast: READY's count (HOLD's fall to READY) over OUT's settling within 1 mV from HOLD's fall | >= 2 | 33.51 | 17.71 (slow 100 ohm + 5 pF IN 0.35) |
+| wake_ready_margin_lp | >= 2 | 6.15 | 4.15 (slow 7 kohm + 300 pF 0 C IN 0.15) |
+| wake_ready_err_fast: \|OUT - IN\| at READY's rise | 5 mV | 1.07 mV | 2.38 mV (fast 100 ohm + 5 pF IN 0.35) |
+| wake_ready_err_lp | 5 mV | 1.85 mV | 2.64 mV (fast 7 kohm + 300 pF 70 C IN 0.15) |
 
 From EN's rise, READY comes after about 28 us into fast mode and 282 us into low power (tt). The
 largest excursions are at 1 Mohm with 5 pF in low power, where OUT is high-impedance while held: Y
@@ -373,13 +377,13 @@ the hold switches in the core); run G is stage 4's core:
 
 | corner | THD (run H) | run G | run F |
 |---|---|---|---|
-| slow (the locked row) | {{thd_slow}} | -57.89 dB | -58.40 dB |
-| tt | {{thd_tt}} | -56.39 dB | -56.05 dB |
-| fast | {{thd_fast}} | -52.68 dB | -49.78 dB |
-| sf, 1.08 V, -20 C (row thd_skew, gating) | {{thd_sf_cold}} | -54.5 dB (review W1) | |
-| fs, 1.08 V, -20 C (row thd_skew, gating) | {{thd_fs_cold}} | | |
-| sf, 1.32 V, 85 C (thd_skew_hot, printed) | {{thd_sf_hot}} | -51.4 dB (review W1) | |
-| fs, 1.32 V, 85 C (thd_skew_hot, printed) | {{thd_fs_hot}} | -51.4 dB (review W1) | |
+| slow (the locked row) | -57.83 dB | -57.89 dB | -58.40 dB |
+| tt | -56.31 dB | -56.39 dB | -56.05 dB |
+| fast | -52.64 dB | -52.68 dB | -49.78 dB |
+| sf, 1.08 V, -20 C (row thd_skew, gating) | -54.45 dB (**missed**) | -54.5 dB (review W1) | |
+| fs, 1.08 V, -20 C (row thd_skew, gating) | -56.75 dB | | |
+| sf, 1.32 V, 85 C (thd_skew_hot, printed) | -51.35 dB | -51.4 dB (review W1) | |
+| fs, 1.32 V, 85 C (thd_skew_hot, printed) | -51.34 dB | -51.4 dB (review W1) | |
 
 The skew corners (typical passives, signoff/meiba_crossings.toml) show what the ss and ff corners
 hide: a class-AB stage's rest current and linearity follow the N/P balance. Into 100 ohm the loop is
@@ -472,11 +476,28 @@ All of these are listed in signoff/pending:
 - **The aux tail node** rests at 0.057 V at slow (stretch).
 - **The flow's density rules** are left to the chip.
 - **The F5 stall** (doc/failures.md F5) has no circuit-level cause found.
+- **The wake into low power at 1 Mohm with 5 pF** (wake_excursion_lp, 50 mV): 52.1 to 70.3 mV in
+  four of its 36 cases, run H (doc/failures.md F16, F18). Every other wake case is within 50 mV.
+- **The change into low power after a wake into fast mode** (glitch_to_lp, 50 mV, met in stage 4 at
+  45.0 mV): 47.6 to 65.5 mV at four of the six low-power corners, run H. Cc_LP's plate CL is set to
+  OUT's level only in the mixed state; the wake passes that state while OUT is held at the load's
+  level, and CL keeps that level into fast mode (87.7 mV with CL set at 0.25 V and OUT at 0.35 V,
+  31.6 mV with both at 0.35 V: scratch decks of the extracted core, tt). The same happens after any
+  move of IN in fast mode between two changes, which the follow bench does not make. Planned: CL tied
+  to OUT's level in fast mode too, weakly enough to leave 20 kHz untouched; not built.
+- **THD at sf, 1.08 V, -20 C** (thd_skew, -55 dB): -54.45 dB (review W1: -54.5 dB on stage 4's
+  core); stage 6. At 1.32 V, 85 C both skews read -51.3 dB (printed).
+- **Shutdown current and leakage at the fast corner** (85 C): 1.63 and 1.61 uA (stretch; the rows
+  hold 0.1 uA at tt: 54.7 and 42.6 nA).
+- **PSRR at 1 kHz in low power at the fast corner, 70 C**: -55.2 dB (stretch -60; run G -66.2 dB),
+  cause not found.
 
 What was not run:
 - Wire resistance was not extracted (capacitance only).
 - Antenna rules were not run on the core.
-- meiba_ctl and meiba_biasok are not drawn; the shutdown mode (pin EN) is not built.
+- meiba_ctl and meiba_biasok are not drawn (stage 5a).
+- A pin EN driven high and then left floating was not simulated (the pin table says what it does).
+- The follow bench's mode-change figures in the table under Mode changes are run G's (stage 4).
 - The crossings were run without mismatch.
 - The iq bench takes each mode's steady state from the operating point (every flop's storage node
   at its register's value in that state, from an Icarus run of the RTL): clocking through the
