@@ -438,3 +438,20 @@ sg13g2_lgcp_1 at its entry with EN on its gate (rtl/meiba_seq.sv, u_en_cg), befo
 inner gate. In the d_cosim view the gating is digital; at transistor level (the iq and off benches)
 it is the routed cell. meiba_ctl keeps EN's keeper and ENB; its rows clki_follow and clki_gated went
 with the gate.
+
+## F21. The change into low power jumps again after a wake into fast mode (glitch_to_lp)
+Seen: run H (`.ci/run` on 1b1f51e): glitch_to_lp 47.6-65.5 mV at four of its six low-power corners
+against 45.0 mV worst in stage 4 (run G); on the schematic at tt, 70 C, 66.5 mV against 36.3 mV on
+stage 4's tree (scratch runs of benches/follow.sp on both trees). The follow bench now wakes from
+RST_N into fast mode through the hold before its first change into low power.
+Cause: Cc_LP's bottom plate CL is set to OUT's level only in the mixed state (F11's tie MK1/MK2), and
+floats in fast mode. The wake passes the mixed state while the output is held, so CL takes the held
+OUT's level (the load's 0.25 V), not IN's; at the change into low power the tie pulls CL to OUT's level
+just as the bias drops, and the charge kicks Y. On the extracted core alone, with sources for BFAST and
+CFAST (tt): 87.7 mV with CL set at 0.25 V and OUT at 0.35 V, 31.6 mV with both at 0.35 V. Any move of
+IN in fast mode between two changes does the same; the follow bench makes none, which is why stage 4
+met the row.
+Fix: not built. A tie weak enough to leave 20 kHz alone (well above 1 Mohm against Cc_LP's 0.9 Mohm
+there) settles too slowly (tau of 0.1 ms and more) for a change soon after a wake; a tie for a few
+microseconds in fast mode after the release, timed by the sequencer, would need a core port or a
+local delay. Row glitch_to_lp stands in signoff/pending with this reason.
