@@ -146,10 +146,11 @@ run, the operating modes, shutdown and the wake, the mode changes and READY's ti
 with what it counts and the figures of merit, supply rejection, THD over the corners and the skew
 corners, the model's long THD record and the curves. In short, from run H (`.ci/run`, that is
 `make test`, on a clean clone of commit 1b1f51e with an empty HOME, 2026-12-25, stage 4b) and run I
-(the same on commit 1aaad00, the same circuit, with the pending list for it: {{RUN_I}}):
+(the same on commit 1aaad00, the same circuit, with the pending list for it: exit 0, 35 min 8 s wall,
+174.1 min user and 1.7 min sys CPU on 8 cores, HOME unset):
 
-- `signoff run signoff/meiba.toml`: 47 of 51 items passed in run H; run I **SIGNOFF OPEN** with
-  them on the pending list.
+- `signoff run signoff/meiba.toml`: 47 of 51 items passed (runs H and I); run I **SIGNOFF OPEN**
+  with the four on the pending list; the planted faults 4 of 4.
   - Every locked row is met at every corner on the extracted core, with meiba_ctl, meiba_biasok and
     the sequencer around it (its RTL through d_cosim, or its routed netlist at transistor level in the
     iq and off benches).
@@ -159,9 +160,14 @@ corners, the model's long THD record and the curves. In short, from run H (`.ci/
     into fast mode Cc_LP's plate keeps the held OUT's level (cause found, fix not built).
   - The five planted faults are caught (four here, one in meiba_core.toml), among them the new
     core_mss_gate_polarity (MONB's drain switch on the wrong latch output: off_leak 0.145 uA at tt).
-- `signoff run signoff/meiba_core.toml` (the redrawn core: DRC, LVS, extraction, ugf_core) and
-  `signoff run signoff/meiba_crossings.toml` (thd_skew open: -54.45 dB at sf, 1.08 V, -20 C, for
-  stage 6): run I.
+- `signoff run signoff/meiba_core.toml`: **SIGNOFF PASS** in run I (the redrawn core: DRC, LVS 87
+  devices and 10 ports, extraction, ugf_core, the layout fault).
+- `signoff run signoff/meiba_crossings.toml`: **SIGNOFF OPEN** in run I: thd_skew -54.45 dB at sf,
+  1.08 V, -20 C (pending, for stage 6); drive_sink and pm_fast at the fast crossings met.
+- CI's time: run I took 35 min 8 s on 8 cores, over the 30-minute aim: the new benches (wake: 48
+  runs; off; the follow bench's wake; THD at four skew corners) and the logic bench's stage-4b cases
+  (13 min in one job, twice with its fault). On 2 cores the same CPU time (176 min) comes to about
+  90 minutes, inside CI's two hours. Trimming it is open.
 
 Views: loop gain, noise and PSRR are the extracted core alone; drive, THD, follow, READY, the jumps
 and the wake are the extracted core with meiba_ctl and meiba_biasok as schematics and the sequencer's

@@ -33,7 +33,8 @@ Every figure below names its **view** and its **run**:
 
 | run | what | where |
 |---|---|---|
-| Run H | `.ci/run` (`make test`) on a clean clone of commit 1b1f51e with an empty HOME, 2026-12-25, stage 4b; the skew corners by `signoff sim signoff/meiba_crossings.toml thd` on the same commit | `signoff run signoff/meiba.toml`: 47 of 51 items passed; the open rows glitch_to_fast and iq_fast_aim (stage 4) and wake_excursion_lp and glitch_to_lp (stage 4b) are on the pending list. make test stopped there, so meiba_core.toml and meiba_crossings.toml were judged in run I. Every figure of this sheet's stage 4b sections and performance tables is run H's unless it names another run. |
+| Run H | `.ci/run` (`make test`) on a clean clone of commit 1b1f51e with an empty HOME, 2026-12-25, stage 4b; the skew corners by `signoff sim signoff/meiba_crossings.toml thd` on the same commit | `signoff run signoff/meiba.toml`: 47 of 51 items passed; the open rows glitch_to_fast and iq_fast_aim (stage 4) and wake_excursion_lp and glitch_to_lp (stage 4b) are on the pending list. make test stopped there (no pending rows for them yet), so meiba_core.toml and meiba_crossings.toml were judged in run I. Every figure of this sheet's stage 4b sections and performance tables is run H's unless it names another run. |
+| Run I | `.ci/run` on a clean clone of commit 1aaad00 (the circuit of run H, with stage 4b's pending rows), HOME unset | meiba.toml SIGNOFF OPEN (47 of 51, faults 4 of 4), meiba_core.toml SIGNOFF PASS, meiba_crossings.toml SIGNOFF OPEN (thd_skew); 35 min 8 s on 8 cores |
 | Run G | `make test` on commit af7a3ca (2026-12-25), stage 4 | `signoff run signoff/meiba.toml`: SIGNOFF OPEN, 37 of 39 rows met, the two open rows (iq_fast_aim, glitch_to_fast) on the pending list with their attempt records; the three planted faults caught. `signoff run signoff/meiba_core.toml`: SIGNOFF PASS (DRC, LVS, extraction, ugf_core, the layout fault). `signoff run signoff/meiba_crossings.toml`: SIGNOFF PASS. Stage 4's figures, where this sheet names run G. |
 | Run P2 | `make -j5 plots` on commit eeb0905 (its `make thd-long`: the model's long THD record) and `make plots` on 6c7c8b7 (the curves, from runs at tt on the same circuit) | the curves below |
 | Run F | `make test` on commit 5962a1b, stage 3 | the figures that stage 4 compares with |
