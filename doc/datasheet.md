@@ -291,7 +291,8 @@ Follow bench, run G (extracted + schematic). Each figure is the larger over the 
 | low power, tt (0 and 70 C) | 247.5 us | 57.5 to 65.5 us | 1.15 to 1.80 mV | 35.6 to 40.9 mV | 134.8 to 146.6 mV |
 | low power, worst corner | 247.5 us | 102.0 us (slow, 70 C) | 2.39 mV (fast, 70 C) | 45.0 mV (fast, 0 C) | 159.1 mV |
 
-**The jump into low power** is now 29 to 45 mV over the six low-power corners (row glitch_to_lp,
+**The jump into low power** was 29 to 45 mV over the six low-power corners in stage 4 (run G; in run H,
+after the follow bench's wake into fast mode, 30.0 to 65.5 mV: missed, see Not run, not met; row glitch_to_lp,
 at most 50 mV; doc/failures.md F11 has the attempts). Its three causes and what stage 4 did:
 - The mirror's sections were cut while the bias was still fast: BFM, BFAST again through two slow
   devices in meiba_out, times the cut of meiba_in's sections and the low-power tail's diode switch in
