@@ -9,8 +9,10 @@ and 5 (U1-U5; U5 belongs to stage 5, the drawn leaves, and is open with that rea
 stage 4 (W1, W3 here; W2, W4 and W5 belong to stage 5) and the review of the plan for stages 4b and 5
 (X1-X4, M1, M2 here; X5 and M3 belong to stage 5).
 
-Runs named here, all of 2026-12-25:
+Runs named here, all of 2026-12-25 but run N:
 
+- **Run N**: ``signoff sim signoff/meiba.toml wake --corner tt --at mode=1 --at load=4 --at
+  vin=0.15,0.35`` on commit a8f1c4d (2026-12-26): the wake bench into fast mode at 1 Mohm with 5 pF.
 - **Run H**: ``.ci/run`` (``make test``) on a clean clone of commit 1b1f51e with an empty HOME (stage
   4b): ``signoff run signoff/meiba.toml`` 47 of 51 items passed, the open ones wake_excursion_lp and
   glitch_to_lp (stage 4b) beside stage 4's two; make test stopped there. THD at the skew corners by
@@ -251,7 +253,7 @@ Runs named here, all of 2026-12-25:
      - xschem/meiba_biasok.sch (IREF's gate line against a weak PMOS threshold, squared by inverters);
        the sequencer counts only while BIASOK is high and a fall clears the count. The follow bench
        removes IREF for 10 us while READY is high.
-     - biasok rows (trip at 1.12-3.26 uA), ready_iref_loss 1 at every corner, logic_bench, run F
+     - biasok rows (trip at 1.12-3.26 uA at the sign-off corners), ready_iref_loss 1 at every corner, logic_bench, run F
      - closed
    * - T5
      - A Kelvin line from INN to OUT inside the core contradicts INN as a core port.
@@ -268,9 +270,10 @@ Runs named here, all of 2026-12-25:
        (MYO, MYD), X is held at VDD (MXH), MON's gates at VSS (MYZ, MGZ, the gate MGN/MGP open); at
        the wake the bias returns with HOLD high and Y tied to D, the sequencer clears HOLD a wake count
        after the synchronised BIASOK, and X is released last, with D - Y near 0 (F16).
-     - wake_excursion_fast 40.0 mV worst (met), wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending),
-       wake_ready_err 2.64 mV worst: run H
-     - partly closed: the wake in order; the excursion at 1 Mohm with 5 pF in low power open
+     - wake_excursion_fast 40.0 mV worst (met at 100 ohm with 5 pF and 1 kohm with 300 pF), wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending),
+       wake_ready_err 2.64 mV worst: run H; into fast mode at 1 Mohm with 5 pF, which the rows do
+       not run, 55.3 to 65.2 mV at tt (run N, failing; pending)
+     - partly closed: the wake in order; the excursion at 1 Mohm with 5 pF in both modes open
    * - U2
      - The named route to 175 uA (MON narrowed, the mirror widened) costs drive_sink, level_as or
        THD; a lower rest current lowers p2 at 300 pF.

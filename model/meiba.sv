@@ -77,7 +77,7 @@ module meiba_model #(
   parameter real FAST_ISRC_A      = 3.507295e-03, // current limit, sourcing (static error 10 mV)
   parameter real FAST_ISNK_A      = 1.845607e-03, // current limit, sinking
   parameter real FAST_VOS_V       = 4.753950e-05,// input offset (OUT - IN at 0.25 V, no load)
-  parameter real FAST_EN_VRTHZ    = 2.092910e-08, // input noise density (at 100 kHz)
+  parameter real FAST_EN_VRTHZ    = 2.092910e-08, // input noise density (100 kHz, IN = 0.25 V, 1 Mohm with 300 pF)
   // ---- low-power mode (MODE = 0), same run ---------------------------------------------------------
   parameter real LP_GBW_HZ        = 4.038980e+04,
   parameter real LP_CC_F          = 1.645500e-11, // Cc + Cc_LP: four 35.5 um and four 38.5 um MIM units
@@ -91,7 +91,7 @@ module meiba_model #(
   parameter real LP_ISRC_A        = 5.728564e-03,
   parameter real LP_ISNK_A        = 1.131413e-04,
   parameter real LP_VOS_V         = 5.401450e-04,
-  parameter real LP_EN_VRTHZ      = 2.664940e-07  // at 1 kHz
+  parameter real LP_EN_VRTHZ      = 2.664940e-07  // at 1 kHz, IN = 0.25 V, 1 Mohm with 300 pF
 ) (
   input  logic MODE,
   input  real  IN,

@@ -173,20 +173,23 @@ Views: loop gain, noise and PSRR are the extracted core alone; drive, THD, follo
 and the wake are the extracted core with meiba_ctl and meiba_biasok as schematics and the sequencer's
 RTL through d_cosim; iq, the shutdown figures and the figures of merit take the sequencer at
 transistor level (its routed netlist) instead; model_settle and thd_model are the model against the
-extracted core; the flow line is the routed sequencer. Every figure is run H's; the last column is
-run G's (stage 4).
+extracted core; the flow line is the routed sequencer. Every figure is run H's unless it names run M
+or N; the last column is run G's (stage 4). Runs M and N are `signoff sim` on commit a8f1c4d
+(2026-12-26, the circuit of run H): the biasok bench at the four crossings of
+signoff/outside/crossings.toml, and the wake bench into fast mode at 1 Mohm with 5 pF at tt (the
+commands are in doc/datasheet.md's list of runs).
 
 | figure | result (run H) | run G (stage 4) |
 |---|---|---|
-| ugf_fast | 3.45 MHz worst (limit 1.5) | 3.47 MHz |
+| ugf_fast, follower into 300 pF and 1 Mohm | 3.45 MHz worst (limit 1.5) | 3.47 MHz |
 | pm_fast | 53.05 deg worst (limit 45) | 53.3 deg |
 | pm_lp | 84.7 deg worst (limit 45) | 84.6 deg |
 | drive, source and sink | 1.066 mA worst (limit 1.0) | 1.066 mA |
 | iq at tt, VDD and the pins' sources, the sequencer at transistor level, IREF excluded | 236.0 uA fast (limit 340; aim 175), 4.77 uA low power (limit 6; aim 5) | 236.0 / 4.77 uA |
 | shutdown (EN low), CLK running: supply, and current into OUT at 0 V, 0.25 V and VDD | 54.7 nA and 42.6 nA at tt (rows 0.1 uA); 1.63 and 1.61 uA at the fast corner (85 C, stretch) | |
-| the wake, EN's rise to READY: OUT beyond the span from its level to IN | 40.0 mV worst into fast mode; into low power within 50 mV but at 1 Mohm with 5 pF (52.1-70.3 mV, missed) | |
+| the wake, EN's rise to READY: OUT beyond the span from its level to IN | 40.0 mV worst into fast mode at the rows' 100 ohm with 5 pF and 1 kohm with 300 pF; at 1 Mohm with 5 pF, which the rows do not run, more than 50 mV into fast mode too (55.3-65.2 mV at tt, run N: failing); into low power within 50 mV but at 1 Mohm with 5 pF (52.1-70.3 mV, missed) | |
 | the wake: READY's count over the settling, \|OUT - IN\| at READY | 17.7 / 4.15 worst (fast / low power, at least 2); 2.64 mV worst (limit 5) | |
-| noise_fast | 22.86 nV/rtHz worst (limit 30) | 22.86 |
+| noise_fast, IN = 0.25 V, 1 Mohm with 300 pF | 22.86 nV/rtHz worst (limit 30) | 22.86 |
 | THD at 20 kHz, 80 mV, 100 ohm | -57.83 dB at slow (limit -55), -56.31 at tt, -52.64 at fast; sf / fs at 1.08 V, -20 C: -54.45 (missed) / -56.75 dB | -57.89, -56.39, -52.68 dB |
 | follow and ready, both modes | 2.64 mV worst (limit 5) | 2.39 mV |
 | READY after MODE's edge | 19.5 us (fast), 247.5 us (low power), at least 2x the settling | the same |
@@ -198,11 +201,14 @@ run G's (stage 4).
 | the sequencer's flow | setup slack 7.92 ns, hold slack 0.026 ns, 0 violations; 20 flops behind the entry clock gate (EN), 16 of them behind the inner gate too | 8.15 / 0.036 ns |
 
 Not met, and listed in `signoff/pending` with their figures and reasons: the two stage-4 aims above;
-wake_excursion_lp and glitch_to_lp (stage 4b); thd_skew at sf, 1.08 V, -20 C (stage 6); and the stretch
-figures: THD at the fast corner and the fast and hot skew crossings, noise 22.86 nV/rtHz, the aux tail
-node at 0.057 V at slow, the shutdown figures at 85 C, PSRR at 1 kHz in low power at the fast corner
-(-55.2 dB, cause not found), pm_mixed_other (the state never entered); the flow's chip-level density
-items; the F5 stall's cause.
+wake_excursion_lp and glitch_to_lp (stage 4b), and the wake into fast mode at 1 Mohm with 5 pF;
+thd_skew at sf, 1.08 V, -20 C (stage 6); BIASOK's trip at two crossings (biasok_fast at ss, 1.32 V,
+-20 C: 4.36 uA, so IREF must not fall below 5 uA; biasok_fast_starved at ff, 1.08 V, 85 C: 0.94 uA;
+run M); the noise near the top of the window into 100 ohm at slow (far above 30 nV/rtHz); and the
+stretch figures: THD at the fast corner and the fast and hot skew crossings, noise 22.86 nV/rtHz
+(IN = 0.25 V, 1 Mohm with 300 pF), the aux tail node at 0.057 V at slow, the shutdown figures at
+85 C, PSRR at 1 kHz in low power at the fast corner (-55.2 dB, cause not found), pm_mixed_other (the
+state never entered); the flow's chip-level density items; the F5 stall's cause.
 
 ## Tools
 

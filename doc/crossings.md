@@ -1,7 +1,7 @@
 # MEIBA at the crossings
 
-The binding rows, the main function (follow) and THD at the crossings that the specification's ranges
-allow, beside the three sign-off corners. Run outside CI by `make crossings`
+The binding rows, the main function (follow), THD and meiba_biasok's trip (below) at the crossings
+that the specification's ranges allow, beside the three sign-off corners. Run outside CI by `make crossings`
 (`signoff run signoff/outside/crossings.toml`). Two runs of 2026-12-25:
 
 - **extracted** (the table below): the tree of commit 6a8d321, the drawn core extracted by Magic
@@ -44,6 +44,27 @@ attempts listed there moved this miss to the slow corner. The case stays as stre
 thd_crossings of signoff/meiba_crossings.toml, which CI runs with the binding rows that came
 nearest their limits at these crossings (drive_sink and pm_fast at 300 pF), and it is listed in
 signoff/pending with its figure.
+
+## meiba_biasok at the crossings (run M)
+
+benches/biasok.sp, unchanged but for the corner: `signoff sim` on commit a8f1c4d (2026-12-26) at the
+four crossings above (signoff/outside/crossings.toml's corners with signoff/meiba.toml's biasok
+bench), the schematic leaf on the extracted core. The IREF at which BIASOK trips, rising / falling;
+the rows biasok_fast and biasok_fast_starved (fast-mode bias) and biasok_lp and biasok_lp_starved
+(low-power bias, 0 and 70 C) hold it between 1 and 4 uA:
+
+| bias | ss_hv_cold | ff_lv_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| fast mode | **4.36 / 4.32 uA** (biasok_fast missed) | **1.01 / 0.94 uA** (biasok_fast_starved missed) | 2.67 / 2.62 uA | 1.63 / 1.57 uA |
+| low power, 0 C | 2.96 / 2.93 uA | 2.19 / 2.16 uA | 1.76 / 1.72 uA | 3.26 / 3.24 uA |
+| low power, 70 C | 1.96 / 1.92 uA | 1.13 / 1.09 uA | 1.17 / 1.12 uA | 1.91 / 1.88 uA |
+
+Two cases leave the band (failing), both with the fast-mode bias: at ss, 1.32 V, -20 C BIASOK trips
+at 4.36 uA rising, close to the nominal 5 uA, so a reference some 13 % low keeps BIASOK low, HOLD set
+and READY low; at ff, 1.08 V, 85 C it falls only at 0.94 uA, so a reference that falls to just
+under 1 uA still reads as present. With IREF at 5 uA BIASOK is high at both. They are listed in
+signoff/pending (biasok_fast, biasok_fast_starved), and the datasheet states that IREF must not be
+lower than 5 uA.
 
 Not run at the crossings: iq (the specification states quiescent current at typical only), offset
 and the mismatch rows (typical corner).

@@ -15,9 +15,10 @@ Devices are sg13_lv MOS, cap_cmim and rppd only.
 This sheet is of stage 4b (run H): a shutdown mode with the pin EN (54.7 nA at tt, OUT
 high-impedance) and a wake in order (HOLD), on stage 4's buffer (run G: the rest current counted
 whole, 236.0 uA against the product's aim of about 170 uA; the change into fast mode still jumps
-118-120 mV). Open in this stage: the wake into low power at 1 Mohm with 5 pF (70.3 mV against 50),
-the change into low power after a wake (65.5 mV against 50, the cause found: below), and THD at sf,
-1.08 V, -20 C (-54.45 dB, stage 6).
+118-120 mV). Open in this stage: the wake at 1 Mohm with 5 pF (70.3 mV against 50 into low power;
+into fast mode 65.2 mV at tt, 70 C, a load the wake rows do not run), the change into low power after
+a wake (65.5 mV against 50, the cause found: below), and THD at sf, 1.08 V, -20 C (-54.45 dB, stage
+6).
 
 ## Where the figures come from
 
@@ -40,6 +41,8 @@ Every figure below names its **view** and its **run**:
 | Run F | `make test` on commit 5962a1b, stage 3 | the figures that stage 4 compares with |
 | Run S | `signoff sim signoff/meiba.toml seq_iq --corner tt` on commits afef346, f22c391 and a3030b4 (branch seqtl), and on a7f0dcb (19 flops: the 240-clock count) | the sequencer's own current before and after its clock gating |
 | Run K | `signoff sim signoff/meiba.toml pins --corner tt,slow,fast -j 2` on commit 2234f92 | the pin figures of MODE's keeper before stage 4's core (the same leaf; run G repeats the rows) |
+| Run M | `signoff sim` of benches/biasok.sp, unchanged, on commit a8f1c4d (2026-12-26) at the four crossings of signoff/outside/crossings.toml (that file's corners with signoff/meiba.toml's biasok bench), fast-mode bias, and low-power bias at 0 and 70 C; schematic leaf on the extracted core | BIASOK's trip at the crossings |
+| Run N | `signoff sim signoff/meiba.toml wake --corner tt --at mode=1 --at load=4 --at vin=0.15,0.35` on commit a8f1c4d (2026-12-26): the wake bench, unchanged, into fast mode at 1 Mohm with 5 pF, 27 C and (with the low-power rows' temperatures) 0 and 70 C; extracted + schematic | the wake into fast mode at that load |
 
 Corners:
 
@@ -59,7 +62,7 @@ grid.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IN | in | follower input, 0.15 to 0.35 V |
 | OUT | out | output; loads returned to 0.25 V: 100 ohm to 1 Mohm, 5 to 300 pF in fast mode, 7 kohm and up in low power |
-| IREF | in | bench reference, 5 uA into the pin (one NMOS Vgs above VSS). It has its own source and is not in Iq. |
+| IREF | in | bench reference, 5 uA into the pin (one NMOS Vgs above VSS), **and not lower**: at ss, 1.32 V, -20 C BIASOK trips close to 5 uA (4.36 uA, fast-mode bias, run M), and below its trip HOLD stays set and READY low. It has its own source and is not in Iq. |
 | MODE | in | 1 fast, 0 low power. CMOS levels, asynchronous. A keeper (MK in meiba_ctl, on only while MODE reads low) holds a floating pin low: low power. Held high through 1 kohm, the pin draws 0.033 nA at tt, 1.7 nA worst (fast); floating from power-up it settles to 1.4 mV worst; MODEI follows a driver through 1 kohm within 3.5 ns (slow). Run K, schematic. While VDD is still below about 0.7 V, a floating pin that starts at 0.25 V (a leak to the load return) reads high for a moment (MODEI up to 0.65 V at slow); it reads low from the end of the 5 us ramp, so RST_N should hold the sequencer until then (the benches release it at 6 us). |
 | CLK | in | 1 MHz (the sequencer's clock); stopped at the sequencer's entry by the kit's clock gate while EN is low |
 | RST_N | in | asynchronous reset, active low: low-power mode at once, READY low, the output held (HOLD) until the wake's count after RST_N's release, as after EN's rise |
@@ -77,8 +80,12 @@ makes the unity-gain follower.
 | temperature | -20 to 85 C | 0 to 70 C |
 | signal window | 0.15 to 0.35 V | 0.15 to 0.35 V |
 | load | 100 ohm to 1 Mohm, 5 to 300 pF | 7 kohm to 1 Mohm, 5 to 300 pF |
-| IREF | 5 uA | 5 uA |
+| IREF | 5 uA, not lower (below) | 5 uA, not lower (below) |
 | CLK | 1 MHz | 1 MHz |
+
+IREF must not be lower than 5 uA: at ss, 1.32 V, -20 C BIASOK trips close to it (4.36 uA rising,
+4.32 uA falling, fast-mode bias; run M), so a reference some 13 % low keeps BIASOK low, the output
+held and READY low.
 
 ## Block diagram
 
@@ -120,14 +127,14 @@ says otherwise. Run F's figure (stage 3) is given where stage 4 moved it.
 
 | row | limit | typical (tt) | worst (where) | run F worst | view |
 |---|---|---|---|---|---|
-| ugf_fast, follower into 300 pF | >= 1.5 MHz | 4.17 MHz | 3.45 MHz (slow) | 3.60 MHz | extracted |
+| ugf_fast, follower into 300 pF and 1 Mohm | >= 1.5 MHz | 4.17 MHz | 3.45 MHz (slow) | 3.60 MHz | extracted |
 | pm_fast, 5 to 300 pF, 100 ohm to 1 Mohm | >= 45 deg | 54.3 deg | 53.05 deg (fast, 300 pF, 100 ohm) | 56.7 deg | extracted |
 | pm_lp, 5 to 300 pF, 7 kohm to 1 Mohm, 0 and 70 C | >= 45 deg | 86.0 deg | 84.7 deg (fast, 300 pF, 7 kohm, 70 C) | 83.4 deg | extracted |
 | drive_source, 100 ohm, 10 to 100 us | >= 1.0 mA | 1.091 mA | 1.066 mA (slow) | 1.072 mA | extracted + schematic |
 | drive_sink, 100 ohm, 10 to 100 us | >= 1.0 mA | 1.088 mA | 1.075 mA (fast) | 1.070 mA | extracted + schematic |
 | iq_fast, VDD and the pins' sources, IREF excluded (tt only) | <= 340 uA | 236.0 uA | | 258.5 uA (VDD alone) | extracted + schematic + routed |
 | iq_lp, the same (tt only) | <= 6 uA | 4.77 uA | | 5.16 uA (VDD alone) | extracted + schematic + routed |
-| noise_fast at 100 kHz | <= 30 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted |
+| noise_fast at 100 kHz, IN = 0.25 V, 1 Mohm with 300 pF | <= 30 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted |
 | thd_fast, 20 kHz, 80 mV, 100 ohm (slow only) | <= -55 dB | | -57.83 dB (slow) | -58.40 dB | extracted + schematic |
 | follow_tt, both modes | <= 5 mV | 0.21 mV fast, 1.31 mV low power | | | extracted + schematic |
 | follow_fast | <= 5 mV | 0.21 mV | 0.47 mV (fast) | 0.71 mV | extracted + schematic |
@@ -142,8 +149,12 @@ says otherwise. Run F's figure (stage 3) is given where stage 4 moved it.
 | flow_setup: worst setup slack, slow and fast, 5 % derate | >= 0 ns | | 7.92 ns (slow) | 8.64 ns | routed |
 | flow_hold: worst hold slack, slow and fast, 5 % derate | >= 0 ns | | 0.026 ns (fast) | 0.22 ns | routed |
 | flow_violations: router and DRC | 0 | | 0 (the density rules aside: below) | 0 | routed |
-| noise_fast_stretch (stretch) | <= 20 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted; **missed** |
+| noise_fast_stretch (stretch), IN = 0.25 V, 1 Mohm with 300 pF | <= 20 nV/rtHz | 20.93 | 22.86 (fast) | 22.85 | extracted; **missed** |
 | offset_sigma, 30 samples, untrimmed (stretch) | <= 2 mV | 0.69 mV sigma | | 0.64 mV | extracted + schematic |
+
+The noise figures are at IN = 0.25 V into 1 Mohm with 300 pF; near the top of the signal window,
+sourcing into 100 ohm at the slow corner, the first stage's cascode leaves saturation, the loop gain
+falls and the noise is far above 30 nV/rtHz (failing there).
 
 The project's own rows, in signoff/meiba.toml:
 
@@ -231,10 +242,14 @@ Loads to 0.25 V; IN at 0.15 and 0.35 V; low power at 0 and 70 C:
 | wake_ready_err_lp | 5 mV | 1.85 mV | 2.64 mV (fast 7 kohm + 300 pF 70 C IN 0.15) |
 
 From EN's rise, READY comes after about 28 us into fast mode and 282 us into low power (tt). The
-largest excursions are at 1 Mohm with 5 pF in low power, where OUT is high-impedance while held: Y
-moving from OUT's shut-down level to D's rest level moves OUT through Cc (16.5 pF against 5 pF), and
-the leakage that pulled OUT below 0.25 V in shutdown stops; and in fast mode at 1 kohm with 300 pF,
-IN = 0.35 V, the release's step overshoots (doc/failures.md F16 to F18).
+largest excursions are at 1 Mohm with 5 pF, in both modes, where OUT is high-impedance while held: Y
+moving from OUT's shut-down level to D's rest level moves OUT through Cc (16.5 pF in low power against
+5 pF), the leakage that pulled OUT below 0.25 V in shutdown stops, and at HOLD's release the output
+devices and MONB's drain node join a node that holds only 5 pF. **A wake into fast mode (EN's rise,
+or RST_N's release after power-up) at 1 Mohm with 5 pF leaves the span by more than 50 mV**
+(failing; the wake rows do not run that load): 55.3 mV at tt, IN = 0.15 V, and 63.8 and 65.2 mV at
+0 and 70 C (run N, EN's rise). Among the wake rows' fast-mode loads, the largest is at 1 kohm with
+300 pF, IN = 0.35 V, where the release's step overshoots (doc/failures.md F16 to F18, F22).
 
 ![Wake](plots/wake.png)
 
@@ -264,7 +279,12 @@ The sequencer (`rtl/meiba_seq.sv`, synthesisable SystemVerilog) works as follows
     settles more slowly: MONB's gate is let down over some 20 us, and the low-power input tail is a
     third smaller.
 - **BIASOK** comes from meiba_biasok. IREF's gate line is mirrored against a weak PMOS threshold and
-  squared by inverters. It trips at 1.1 to 3.3 uA of IREF over both modes and the corners.
+  squared by inverters. It trips at 1.1 to 3.3 uA of IREF over both modes and the three sign-off
+  corners (tt, slow, fast; run H). At two crossings the trip leaves the rows' 1 to 4 uA band
+  (failing; fast-mode bias, run M): at ss, 1.32 V, -20 C it trips at 4.36 uA rising and 4.32 uA
+  falling, so IREF must not fall below 5 uA; at ff, 1.08 V, 85 C at 1.01 uA rising and 0.94 uA
+  falling. With the low-power bias it stays within the band at every crossing (1.09 to 3.26 uA,
+  0 and 70 C, run M). doc/crossings.md has the figures.
 - **Clock gating.** CLK enters through the kit's clock gate sg13g2_lgcp_1 with EN on its enable,
   so in shutdown nothing in the sequencer toggles. Once the applied mode is reached and counted (the
   output released, the count done, BIASOK's flops high, the state final, the target equal to MODE's
@@ -352,9 +372,9 @@ static current efficiency FOM_CEStat = I_outmax into R_L / P, P the rest power):
 | Paul et al., simulated (their Table 6), strong inversion / subthreshold | 10 / 0.4 MHz | 126 / 3 uW | 24 / 40 | 9.5 / 14 |
 
 MEIBA's rest power buys a 1 mA static drive into 100 ohm at a 0.15-0.35 V window from 1.2 V, a
-UGF of 3.5 MHz or more into 300 pF at every corner and THD of -55 dB or better into 100 ohm at every
-corner but fast; its figures of merit are a fifth (FOM_SS) to a half (static efficiency) of the
-paper's.
+UGF of 3.45 MHz or more into 300 pF and 1 Mohm at every corner (run H), less into 100 ohm (2.25 MHz
+at tt, IN = 0.25 V, run G), and THD of -55 dB or better into 100 ohm at every corner but fast; its
+figures of merit are a fifth (FOM_SS) to a half (static efficiency) of the paper's.
 
 ## Supply rejection
 
@@ -442,7 +462,7 @@ written by model/update_defaults.py from that fit):
 | current limit, source | 3.44 mA |
 | current limit, sink | 1.81 mA |
 | offset (no mismatch) | 47.5 uV |
-| input noise | 20.9 nV/rtHz |
+| input noise (100 kHz, IN = 0.25 V, 1 Mohm with 300 pF) | 20.9 nV/rtHz |
 
 The low-power parameters and their limits are in doc/model.md.
 
@@ -479,7 +499,9 @@ All of these are listed in signoff/pending:
 - **The flow's density rules** are left to the chip.
 - **The F5 stall** (doc/failures.md F5) has no circuit-level cause found.
 - **The wake into low power at 1 Mohm with 5 pF** (wake_excursion_lp, 50 mV): 52.1 to 70.3 mV in
-  four of its 36 cases, run H (doc/failures.md F16, F18). Every other wake case is within 50 mV.
+  four of its 36 cases, run H (doc/failures.md F16, F18). The wake rows' other cases are within
+  50 mV. A wake into fast mode at 1 Mohm with 5 pF, a load those rows do not run, leaves the span by
+  more than 50 mV too (failing): 55.3 mV at tt, 27 C and 65.2 mV at 70 C (run N; doc/failures.md F22).
 - **The change into low power after a wake into fast mode** (glitch_to_lp, 50 mV, met in stage 4 at
   45.0 mV): 47.6 to 65.5 mV at four of the six low-power corners, run H. Cc_LP's plate CL is set to
   OUT's level only in the mixed state; the wake passes that state while OUT is held at the load's
@@ -493,6 +515,12 @@ All of these are listed in signoff/pending:
   hold 0.1 uA at tt: 54.7 and 42.6 nA).
 - **PSRR at 1 kHz in low power at the fast corner, 70 C**: -55.2 dB (stretch -60; run G -66.2 dB),
   cause not found.
+- **BIASOK at two crossings** (biasok_fast, biasok_fast_starved; 1 to 4 uA): 4.36 uA at ss, 1.32 V,
+  -20 C and 0.94 uA at ff, 1.08 V, 85 C, fast-mode bias (run M; doc/crossings.md, doc/failures.md
+  F23). IREF must be 5 uA, not lower.
+- **Noise near the top of the window, sourcing into 100 ohm at the slow corner**: far above
+  30 nV/rtHz, failing (doc/failures.md F24); the noise rows hold at IN = 0.25 V into 1 Mohm with
+  300 pF.
 
 What was not run:
 - Wire resistance was not extracted (capacitance only).

@@ -455,3 +455,36 @@ Fix: not built. A tie weak enough to leave 20 kHz alone (well above 1 Mohm again
 there) settles too slowly (tau of 0.1 ms and more) for a change soon after a wake; a tie for a few
 microseconds in fast mode after the release, timed by the sequencer, would need a core port or a
 local delay. Row glitch_to_lp stands in signoff/pending with this reason.
+
+## F22. The wake into fast mode at 1 Mohm with 5 pF leaves the span by more than 50 mV
+Seen: run N (`signoff sim signoff/meiba.toml wake --corner tt --at mode=1 --at load=4 --at
+vin=0.15,0.35` on a8f1c4d, extracted + schematic): EN's rise into fast mode at 1 Mohm with 5 pF gives
+55.3 mV at tt, IN = 0.15 V (49.5 mV at 0.35 V), and 63.8 and 65.2 mV at 0 and 70 C, against the wake
+rows' 50 mV. Those rows run fast mode into 100 ohm with 5 pF and 1 kohm with 300 pF only (40.0 mV
+worst, run H), so CI does not see this load; a release after power-up by RST_N passes the same hold.
+Cause: F16's. OUT is high-impedance while held, and at HOLD's release the output devices and MONB's
+drain node join a node that holds only 5 pF.
+Fix: none built. The case stands in signoff/pending under wake_excursion_lp, and the datasheet names
+it.
+
+## F23. BIASOK's trip leaves its band at two crossings
+Seen: run M (benches/biasok.sp, unchanged, on a8f1c4d at the corners of signoff/outside/crossings.toml):
+with the fast-mode bias BIASOK trips at 4.36 uA rising and 4.32 uA falling at ss, 1.32 V, -20 C
+(biasok_fast, at most 4 uA), and at 1.01 uA rising and 0.94 uA falling at ff, 1.08 V, 85 C
+(biasok_fast_starved, at least 1 uA). The three sign-off corners hold 1.57 to 2.67 uA.
+Cause: in the leaf, the mirrored IREF (MF1/MF2) pulls K down against two
+40 um PMOS (MPU1/MPU2) with their gates at VSS, whose current grows with the supply. The sign-off
+corners pair slow transistors with 1.08 V and fast with 1.32 V, and the two effects cancel; the
+crossings pair them the other way, so the pull-up is strongest against a slow mirror at 1.32 V, -20 C
+and weakest against a fast one at 1.08 V, 85 C.
+Fix: none built. IREF is specified at 5 uA and not lower (datasheet), and both cases stand in
+signoff/pending.
+
+## F24. Noise near the top of the window, sourcing into 100 ohm at the slow corner
+Seen: not in a run of this project; the noise bench holds IN = 0.25 V into 1 Mohm with 300 pF, where
+noise_fast is met (22.86 nV/rtHz worst, run G).
+Cause: sourcing into 100 ohm near IN = 0.35 V at the slow corner, Y rests low and the mirror's cascode
+MC4 leaves saturation; the loop gain falls and the input-referred noise at 100 kHz is far above
+30 nV/rtHz.
+Fix: none built. The datasheet names the noise rows' conditions and this case; signoff/pending lists
+it (noise_fast_window_top).

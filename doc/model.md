@@ -82,7 +82,7 @@ An unknown name, a short line or an unreadable file stops the simulation (`$fata
 | sr_rise_vps, sr_fall_vps | largest slope of a 0.15 <-> 0.35 V step (10 ns edges) into 300 pF | block sim | 5.11, 2.41 V/us | 0.0099, 0.0344 V/us |
 | isrc_a, isnk_a | stage current where the static error has grown by 10 mV, into 100 ohm | sweep | 3.51, 1.85 mA | 5.73, 0.113 mA |
 | vos_v | OUT - IN at 0.25 V, no load | .op | 47.5 uV | 540 uV |
-| en_vrthz | input noise density | .noise at 100 kHz (low power: 1 kHz) | 20.9 nV/rtHz | 266 nV/rtHz |
+| en_vrthz | input noise density | .noise at 100 kHz (low power: 1 kHz), IN = 0.25 V, 1 Mohm with 300 pF | 20.9 nV/rtHz | 266 nV/rtHz |
 | *_tbl | Y from rest, stage current, input error at DC | slow sweep into 100 ohm, up and down | 131 points | 166 points |
 
 Derived at tt: gm = 8.11 mS (fast), 0.184 mS (low power); A1 = 40.8 dB, 41.4 dB. Stage 3's core (run
