@@ -272,7 +272,7 @@ Runs named here, all of 2026-12-25 but run N:
        after the synchronised BIASOK, and X is released last, with D - Y near 0 (F16).
      - wake_excursion_fast 40.0 mV worst (met at 100 ohm with 5 pF and 1 kohm with 300 pF), wake_excursion_lp 70.3 mV worst (missed at 1 Mohm with 5 pF, 4 of 36 cases; pending),
        wake_ready_err 2.64 mV worst: run H; into fast mode at 1 Mohm with 5 pF, which the rows do
-       not run, 55.3 to 65.2 mV at tt (run N, failing; pending)
+       not run, 55.3 to 65.2 mV at tt, IN = 0.15 V (run N, failing; pending)
      - partly closed: the wake in order; the excursion at 1 Mohm with 5 pF in both modes open
    * - U2
      - The named route to 175 uA (MON narrowed, the mirror widened) costs drive_sink, level_as or

@@ -187,7 +187,7 @@ commands are in doc/datasheet.md's list of runs).
 | drive, source and sink | 1.066 mA worst (limit 1.0) | 1.066 mA |
 | iq at tt, VDD and the pins' sources, the sequencer at transistor level, IREF excluded | 236.0 uA fast (limit 340; aim 175), 4.77 uA low power (limit 6; aim 5) | 236.0 / 4.77 uA |
 | shutdown (EN low), CLK running: supply, and current into OUT at 0 V, 0.25 V and VDD | 54.7 nA and 42.6 nA at tt (rows 0.1 uA); 1.63 and 1.61 uA at the fast corner (85 C, stretch) | |
-| the wake, EN's rise to READY: OUT beyond the span from its level to IN | 40.0 mV worst into fast mode at the rows' 100 ohm with 5 pF and 1 kohm with 300 pF; at 1 Mohm with 5 pF, which the rows do not run, more than 50 mV into fast mode too (55.3-65.2 mV at tt, run N: failing); into low power within 50 mV but at 1 Mohm with 5 pF (52.1-70.3 mV, missed) | |
+| the wake, EN's rise to READY: OUT beyond the span from its level to IN | 40.0 mV worst into fast mode at the rows' 100 ohm with 5 pF and 1 kohm with 300 pF; at 1 Mohm with 5 pF, which the rows do not run, more than 50 mV into fast mode too (55.3-65.2 mV at tt, IN = 0.15 V, 27, 0 and 70 C, run N: failing); into low power within 50 mV but at 1 Mohm with 5 pF (52.1-70.3 mV, missed) | |
 | the wake: READY's count over the settling, \|OUT - IN\| at READY | 17.7 / 4.15 worst (fast / low power, at least 2); 2.64 mV worst (limit 5) | |
 | noise_fast, IN = 0.25 V, 1 Mohm with 300 pF | 22.86 nV/rtHz worst (limit 30) | 22.86 |
 | THD at 20 kHz, 80 mV, 100 ohm | -57.83 dB at slow (limit -55), -56.31 at tt, -52.64 at fast; sf / fs at 1.08 V, -20 C: -54.45 (missed) / -56.75 dB | -57.89, -56.39, -52.68 dB |

@@ -471,10 +471,11 @@ it.
 Seen: run M (benches/biasok.sp, unchanged, on a8f1c4d at the corners of signoff/outside/crossings.toml):
 with the fast-mode bias BIASOK trips at 4.36 uA rising and 4.32 uA falling at ss, 1.32 V, -20 C
 (biasok_fast, at most 4 uA), and at 1.01 uA rising and 0.94 uA falling at ff, 1.08 V, 85 C
-(biasok_fast_starved, at least 1 uA). The three sign-off corners hold 1.57 to 2.67 uA.
-Cause: in the leaf, the mirrored IREF (MF1/MF2) pulls K down against two
-40 um PMOS (MPU1/MPU2) with their gates at VSS, whose current grows with the supply. The sign-off
-corners pair slow transistors with 1.08 V and fast with 1.32 V, and the two effects cancel; the
+(biasok_fast_starved, at least 1 uA). The three sign-off corners hold 1.57 to 2.67 uA (fast-mode
+bias, run H).
+Cause: in the leaf, the mirrored IREF (MF1/MF2) pulls K down against two long PMOS (MPU1/MPU2,
+0.15/40 um) with their gates at VSS, whose current grows with the supply. The sign-off corners pair
+slow transistors with 1.08 V and fast with 1.32 V, and the two effects partly offset; the
 crossings pair them the other way, so the pull-up is strongest against a slow mirror at 1.32 V, -20 C
 and weakest against a fast one at 1.08 V, 85 C.
 Fix: none built. IREF is specified at 5 uA and not lower (datasheet), and both cases stand in
