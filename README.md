@@ -164,20 +164,24 @@ corners, the model's long THD record and the curves. In short, from run H (`.ci/
   devices and 10 ports, extraction, ugf_core, the layout fault).
 - `signoff run signoff/meiba_crossings.toml`: **SIGNOFF OPEN** in run I: thd_skew -54.45 dB at sf,
   1.08 V, -20 C (pending, for stage 6); drive_sink and pm_fast at the fast crossings met.
-- CI's time: run I took 35 min 8 s on 8 cores, over the 30-minute aim: the new benches (wake: 48
-  runs; off; the follow bench's wake; THD at four skew corners) and the logic bench's stage-4b cases
-  (13 min in one job, twice with its fault). On 2 cores the same CPU time (176 min) comes to about
-  90 minutes, inside CI's two hours. Trimming it is open.
+- CI's time, over the 30-minute aim: run I took 35 min 8 s on 8 cores (175.8 CPU-minutes); run O,
+  the latest clean clone (`.ci/run` on commit b1e6644, 2026-12-26, HOME unset, the same circuit and
+  benches; exit 0, the same verdicts), took 41 min 50 s wall, 221.8 min user and 2.5 min sys on
+  8 cores. The cost is the stage-4b benches (wake: 48 runs; off; the follow bench's wake; THD at four
+  skew corners) and the logic bench's stage-4b cases (13 min in one job, twice with its fault). On
+  2 cores run O's 224 CPU-minutes come to about 112 minutes, close to CI's two hours. Trimming it is
+  open.
 
 Views: loop gain, noise and PSRR are the extracted core alone; drive, THD, follow, READY, the jumps
 and the wake are the extracted core with meiba_ctl and meiba_biasok as schematics and the sequencer's
 RTL through d_cosim; iq, the shutdown figures and the figures of merit take the sequencer at
 transistor level (its routed netlist) instead; model_settle and thd_model are the model against the
-extracted core; the flow line is the routed sequencer. Every figure is run H's unless it names run M
-or N; the last column is run G's (stage 4). Runs M and N are `signoff sim` on commit a8f1c4d
-(2026-12-26, the circuit of run H): the biasok bench at the four crossings of
-signoff/outside/crossings.toml, and the wake bench into fast mode at 1 Mohm with 5 pF at tt (the
-commands are in doc/datasheet.md's list of runs).
+extracted core; the flow line is the routed sequencer. Every figure is run H's unless it names run M,
+N or Q; the last column is run G's (stage 4). Runs M, N and Q are `signoff sim` of 2026-12-26 on the
+circuit of run H: the biasok bench at the four crossings of signoff/outside/crossings.toml (meiba_biasok
+schematic on the extracted core), the wake bench into fast mode at 1 Mohm with 5 pF at tt (extracted
++ schematic), and a scratch copy of the noise bench with IN and the load changed (extracted core); the
+commands are in doc/datasheet.md's list of runs.
 
 | figure | result (run H) | run G (stage 4) |
 |---|---|---|
@@ -204,7 +208,8 @@ Not met, and listed in `signoff/pending` with their figures and reasons: the two
 wake_excursion_lp and glitch_to_lp (stage 4b), and the wake into fast mode at 1 Mohm with 5 pF;
 thd_skew at sf, 1.08 V, -20 C (stage 6); BIASOK's trip at two crossings (biasok_fast at ss, 1.32 V,
 -20 C: 4.36 uA, so IREF must not fall below 5 uA; biasok_fast_starved at ff, 1.08 V, 85 C: 0.94 uA;
-run M); the noise near the top of the window into 100 ohm at slow (far above 30 nV/rtHz); and the
+run M); the noise near the top of the window into 100 ohm at slow (116.9 nV/rtHz at IN = 0.35 V,
+run Q, extracted core); and the
 stretch figures: THD at the fast corner and the fast and hot skew crossings, noise 22.86 nV/rtHz
 (IN = 0.25 V, 1 Mohm with 300 pF), the aux tail node at 0.057 V at slow, the shutdown figures at
 85 C, PSRR at 1 kHz in low power at the fast corner (-55.2 dB, cause not found), pm_mixed_other (the

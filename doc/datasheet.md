@@ -42,6 +42,7 @@ Every figure below names its **view** and its **run**:
 | Run S | `signoff sim signoff/meiba.toml seq_iq --corner tt` on commits afef346, f22c391 and a3030b4 (branch seqtl), and on a7f0dcb (19 flops: the 240-clock count) | the sequencer's own current before and after its clock gating |
 | Run K | `signoff sim signoff/meiba.toml pins --corner tt,slow,fast -j 2` on commit 2234f92 | the pin figures of MODE's keeper before stage 4's core (the same leaf; run G repeats the rows) |
 | Run M | `signoff sim` of benches/biasok.sp, unchanged, on commit a8f1c4d (2026-12-26) at the four crossings of signoff/outside/crossings.toml (that file's corners with signoff/meiba.toml's biasok bench), fast-mode bias, and low-power bias at 0 and 70 C; schematic leaf on the extracted core | BIASOK's trip at the crossings |
+| Run Q | benches/noise.sp copied to a scratch deck with only IN (0.33 and 0.35 V) and the load (100 ohm with 300 pF) changed, `signoff sim` at slow and tt on commit 4068cdb (the circuit of run H), 2026-12-26; extracted core; its operating point also on the schematic, for the inner nodes | the noise near the top of the window into 100 ohm |
 | Run N | `signoff sim signoff/meiba.toml wake --corner tt --at mode=1 --at load=4 --at vin=0.15,0.35` on commit a8f1c4d (2026-12-26): the wake bench, unchanged, into fast mode at 1 Mohm with 5 pF, 27 C and (with the low-power rows' temperatures) 0 and 70 C; extracted + schematic | the wake into fast mode at that load |
 
 Corners:
@@ -62,7 +63,7 @@ grid.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IN | in | follower input, 0.15 to 0.35 V |
 | OUT | out | output; loads returned to 0.25 V: 100 ohm to 1 Mohm, 5 to 300 pF in fast mode, 7 kohm and up in low power |
-| IREF | in | bench reference, 5 uA into the pin (one NMOS Vgs above VSS), **and not lower**: at ss, 1.32 V, -20 C BIASOK trips close to 5 uA (4.36 uA, fast-mode bias, run M), and below its trip HOLD stays set and READY low. It has its own source and is not in Iq. |
+| IREF | in | bench reference, 5 uA into the pin (one NMOS Vgs above VSS), **and not lower**: at ss, 1.32 V, -20 C BIASOK trips close to 5 uA (4.36 uA, fast-mode bias, run M, schematic leaf on the extracted core), so a reference some 13 % low keeps HOLD set and READY low. It has its own source and is not in Iq. |
 | MODE | in | 1 fast, 0 low power. CMOS levels, asynchronous. A keeper (MK in meiba_ctl, on only while MODE reads low) holds a floating pin low: low power. Held high through 1 kohm, the pin draws 0.033 nA at tt, 1.7 nA worst (fast); floating from power-up it settles to 1.4 mV worst; MODEI follows a driver through 1 kohm within 3.5 ns (slow). Run K, schematic. While VDD is still below about 0.7 V, a floating pin that starts at 0.25 V (a leak to the load return) reads high for a moment (MODEI up to 0.65 V at slow); it reads low from the end of the 5 us ramp, so RST_N should hold the sequencer until then (the benches release it at 6 us). |
 | CLK | in | 1 MHz (the sequencer's clock); stopped at the sequencer's entry by the kit's clock gate while EN is low |
 | RST_N | in | asynchronous reset, active low: low-power mode at once, READY low, the output held (HOLD) until the wake's count after RST_N's release, as after EN's rise |
@@ -80,12 +81,8 @@ makes the unity-gain follower.
 | temperature | -20 to 85 C | 0 to 70 C |
 | signal window | 0.15 to 0.35 V | 0.15 to 0.35 V |
 | load | 100 ohm to 1 Mohm, 5 to 300 pF | 7 kohm to 1 Mohm, 5 to 300 pF |
-| IREF | 5 uA, not lower (below) | 5 uA, not lower (below) |
+| IREF | 5 uA, not lower (IREF's pin row) | 5 uA, not lower (IREF's pin row) |
 | CLK | 1 MHz | 1 MHz |
-
-IREF must not be lower than 5 uA: at ss, 1.32 V, -20 C BIASOK trips close to it (4.36 uA rising,
-4.32 uA falling, fast-mode bias; run M), so a reference some 13 % low keeps BIASOK low, the output
-held and READY low.
 
 ## Block diagram
 
@@ -154,7 +151,8 @@ says otherwise. Run F's figure (stage 3) is given where stage 4 moved it.
 
 The noise figures are at IN = 0.25 V into 1 Mohm with 300 pF; near the top of the signal window,
 sourcing into 100 ohm at the slow corner, the first stage's cascode leaves saturation, the loop gain
-falls and the noise is far above 30 nV/rtHz (failing there).
+falls and the noise is far above 30 nV/rtHz (failing there: 116.9 nV/rtHz at IN = 0.35 V into
+100 ohm with 300 pF, 27.3 at 0.33 V; run Q, extracted core).
 
 The project's own rows, in signoff/meiba.toml:
 
@@ -282,7 +280,7 @@ The sequencer (`rtl/meiba_seq.sv`, synthesisable SystemVerilog) works as follows
   squared by inverters. It trips at 1.1 to 3.3 uA of IREF over both modes and the three sign-off
   corners (tt, slow, fast; run H). At two crossings the trip leaves the rows' 1 to 4 uA band
   (failing; fast-mode bias, run M): at ss, 1.32 V, -20 C it trips at 4.36 uA rising and 4.32 uA
-  falling, so IREF must not fall below 5 uA; at ff, 1.08 V, 85 C at 1.01 uA rising and 0.94 uA
+  falling; at ff, 1.08 V, 85 C at 1.01 uA rising and 0.94 uA
   falling. With the low-power bias it stays within the band at every crossing (1.09 to 3.26 uA,
   0 and 70 C, run M). doc/crossings.md has the figures.
 - **Clock gating.** CLK enters through the kit's clock gate sg13g2_lgcp_1 with EN on its enable,
@@ -517,10 +515,10 @@ All of these are listed in signoff/pending:
   cause not found.
 - **BIASOK at two crossings** (biasok_fast, biasok_fast_starved; 1 to 4 uA): 4.36 uA at ss, 1.32 V,
   -20 C and 0.94 uA at ff, 1.08 V, 85 C, fast-mode bias (run M; doc/crossings.md, doc/failures.md
-  F23). IREF must be 5 uA, not lower.
-- **Noise near the top of the window, sourcing into 100 ohm at the slow corner**: far above
-  30 nV/rtHz, failing (doc/failures.md F24); the noise rows hold at IN = 0.25 V into 1 Mohm with
-  300 pF.
+  F23).
+- **Noise near the top of the window, sourcing into 100 ohm at the slow corner**: 116.9 nV/rtHz at
+  IN = 0.35 V (run Q, extracted core), failing (doc/failures.md F24); the noise rows hold at
+  IN = 0.25 V into 1 Mohm with 300 pF.
 
 What was not run:
 - Wire resistance was not extracted (capacitance only).

@@ -482,10 +482,13 @@ Fix: none built. IREF is specified at 5 uA and not lower (datasheet), and both c
 signoff/pending.
 
 ## F24. Noise near the top of the window, sourcing into 100 ohm at the slow corner
-Seen: not in a run of this project; the noise bench holds IN = 0.25 V into 1 Mohm with 300 pF, where
-noise_fast is met (22.86 nV/rtHz worst, run G).
+Seen: run Q (benches/noise.sp in a scratch copy with only IN and the load changed, `signoff sim` at
+slow and tt on 4068cdb, extracted core): 116.9 nV/rtHz at 100 kHz at slow, IN = 0.35 V into 100 ohm
+with 300 pF, and 27.3 at 0.33 V (tt: 22.1 at 0.35 V). The noise bench holds IN = 0.25 V into 1 Mohm
+with 300 pF, where noise_fast is met (22.86 nV/rtHz worst, run G).
 Cause: sourcing into 100 ohm near IN = 0.35 V at the slow corner, Y rests low and the mirror's cascode
-MC4 leaves saturation; the loop gain falls and the input-referred noise at 100 kHz is far above
-30 nV/rtHz.
+MC4 leaves saturation, so the loop gain falls. Run Q's operating point of the same deck on the
+schematic (slow): Y 0.183 V and MC4's source K4 0.160 V at IN = 0.35 V, 23 mV across MC4; at 0.25 V
+Y 0.339 V and K4 0.187 V.
 Fix: none built. The datasheet names the noise rows' conditions and this case; signoff/pending lists
 it (noise_fast_window_top).
